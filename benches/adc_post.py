@@ -1,0 +1,65 @@
+# ==============================================================================
+# adc_post.py  Codes of a whole-ADC run against the ideal quantiser
+# ==============================================================================
+"""Usage: python3 benches/adc_post.py ramp|sine [FOLDER]; FOLDER defaults to $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from eucwin import measure  # noqa: E402
+
+# The register and the SR latches hold the code and the decisions then.
+READ_AFTER = 3.5e-9
+RAMP_STEP_LSB = 0.125
+WINDOWS = {0: "fine", 1: "coarse"}
+
+
+def falling_edges(time, volts, level):
+    """Times at which volts crosses level going down, linearly interpolated."""
+    above = volts > level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (volts[index] - level) / (volts[index] - volts[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def main():
+    kind = sys.argv[1]
+    if kind not in ("ramp", "sine"):
+        raise SystemExit("usage: adc_post.py ramp|sine [FOLDER]")
+    folder = Path(sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    window = WINDOWS[int(float(os.environ.get("SIGNOFF_WINDOW", "0")))]
+    tck, count = 4e-9, 128 if kind == "ramp" else 64
+    start = 2e-9 + 56 * tck
+    record = measure.read_wrdata(folder / "adc.txt")
+
+    # sampling instants: TRKG falls from the first sample on
+    edges = falling_edges(record.time, record["v(xcore.trkg)"], vdd / 2)
+    edges = edges[edges >= start - tck / 4][:count]
+    if len(edges) < count:
+        raise measure.MeasureError(f"{len(edges)} sampling edges after {start:g} s, {count} expected")
+    inputs = record.at("v(inpc)", edges) - record.at("v(innc)", edges)
+    bits = np.array([record.at(f"v(d{bit})", edges + READ_AFTER) > vdd / 2 for bit in range(4)])
+    codes = (bits * (1 << np.arange(4))[:, None]).sum(axis=0)
+    words = np.array([record.at(f"v(cmp{k})", edges + READ_AFTER) > vdd / 2 for k in range(15)]).T.astype(int)
+
+    errors = measure.code_errors(inputs, codes, window)
+    print(f"code_error_max = {int(np.max(np.abs(errors)))}")
+    print(f"code_error_rms_lsb = {float(np.sqrt(np.mean(errors ** 2))):.4f}")
+    print(f"bubbles = {measure.bubbles(words)}")
+    if kind == "ramp":
+        print(f"missing_codes = {len(measure.missing_codes(codes))}")
+        widths = np.bincount(codes, minlength=16)[1:15] * RAMP_STEP_LSB
+        print(f"ramp_dnl_max_lsb = {float(np.max(np.abs(widths - 1.0))):.4f}")
+    with open(folder / "codes.txt", "w") as table:
+        table.write("time_s input_v code ideal word\n")
+        for when, value, code, ideal, word in zip(edges, inputs, codes, codes - errors, words):
+            table.write(f"{when:.4e} {value:+.5f} {code} {ideal} {''.join(map(str, word))}\n")
+
+
+if __name__ == "__main__":
+    main()

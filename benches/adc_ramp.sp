@@ -1,0 +1,39 @@
+eucwin whole ADC: calibration, then a 0.125 LSB per sample ramp across one window
+* ==============================================================================
+* adc_ramp.sp  Whole ADC on transistors, ramp across the window
+* ==============================================================================
+.param window=0
+.param tck=4n trst=10n rangebit={window}
+.param tstart={2n+56*tck} nsamp=128 step_lsb=0.125
+.param lsb={0.01*(1+3*window)}
+.param ta={tstart-2*tck} tb={tstart+(nsamp+2)*tck}
+.param va={lsb*(-8+step_lsb*((ta-tstart)/tck+0.5))}
+.param vb={lsb*(-8+step_lsb*((tb-tstart)/tck+0.5))}
+.include spice/eucwin_core.spice
+.include benches/adc_fixture.inc
+.include benches/adc_core.inc
+.include benches/adc_controller.inc
+
+* ---------------------------------------------------------------- input
+* sample n sees (n + 0.5)/8 LSB above the bottom of the window
+VINP  inps  0  PWL(0 {0.6+va/2} {ta} {0.6+va/2} {tb} {0.6+vb/2})
+VINN  inns  0  PWL(0 {0.6-va/2} {ta} {0.6-va/2} {tb} {0.6-vb/2})
+RINP  inps  inpc  100
+RINN  inns  innc  100
+
+* ---------------------------------------------------------------- analysis
+.tran 50p {tstart+(nsamp+1)*tck}
+.meas tran t_done  when v(done)={vdd/2} rise=1
+.meas tran cal_cycles param='floor((t_done-trst)/tck+0.5)'
+.meas tran i_vdd   avg i(VSUP)  from={tstart} to={tstart+nsamp*tck}
+.meas tran i_vref  avg i(VREFS) from={tstart} to={tstart+nsamp*tck}
+.meas tran power_mw param='(-i_vdd*vdd+abs(i_vref*0.32))*1e3'
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata adc.txt v(inpc) v(innc) v(xcore.trkg) v(done) v(d0) v(d1) v(d2) v(d3) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7) v(cmp8) v(cmp9) v(cmp10) v(cmp11) v(cmp12) v(cmp13) v(cmp14)
+.endc
+.end

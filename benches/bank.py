@@ -1,0 +1,135 @@
+# ==============================================================================
+# bank.py  Fifteen slices under mismatch: trim search and thresholds
+# ==============================================================================
+"""Command bench: python3 benches/bank.py, run by signoff with SIGNOFF_DIR,
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
+
+One transient holds the whole run. Offsets are searched first with every trim
+at zero, then the controller calibrates, then the thresholds are searched in
+the fine and the coarse window with the trims it left. Every search is a
+bisection on DC inputs of all fifteen slices at once, one decision a cycle.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
+import minicore  # noqa: E402
+from eucwin import measure  # noqa: E402
+from eucwin.search import find_thresholds  # noqa: E402
+from eucwin.session import Session, SimulationError  # noqa: E402
+
+SLICES = 15
+PERIOD = 4e-9
+FIRST_READ = 11.95e-9
+SOURCE_OHMS = 1500
+CAL_CYCLES = 56
+OFFSET_SPAN = 0.05
+RESOLUTION = {"fine": 0.1e-3, "coarse": 0.4e-3, "offset": 0.2e-3}
+
+
+def deck(header, netlist, vdd):
+    lines = ["eucwin bank: fifteen slices with mismatch, trim search and threshold bisection",
+             f".include {header}", f".include {netlist}",
+             *minicore.supplies(),
+             "* ---------------------------------------------------------------- modes",
+             "VRNG rangec 0 dc 0", "VRST rstn 0 dc 0", "VSEL sel 0 dc 0", "",
+             *minicore.inputs(SLICES, SOURCE_OHMS),
+             (ROOT / "benches/adc_controller.inc").read_text().replace("$ROOT", str(ROOT)),
+             "* ---------------------------------------------------------------- trim select",
+             "* sel low holds every trim at zero while the offsets are searched"]
+    for j in range(SLICES):
+        lines += [f"BTX{j}_{bit} tx{j}_{bit} 0 V=v(trim{5 * j + bit})*v(sel)/{vdd}" for bit in range(5)]
+        lines += [f"BTX{j}_h tx{j}_h 0 V=v(halfc)*v(sel)/{vdd}"]
+    lines += ["", *minicore.drivers(), *minicore.slices(range(1, SLICES + 1), [f"tx{j}_" for j in range(SLICES)]),
+              f".tran 50p {FIRST_READ + 400 * PERIOD:.4g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Bank:
+    def __init__(self, session, vdd):
+        self.session, self.vdd = session, vdd
+        self.next_read = FIRST_READ
+
+    def cycle(self):
+        """Run to just before the next falling clock edge, while the latches hold their decisions."""
+        self.session.advance(self.next_read)
+        self.next_read += PERIOD
+
+    def apply(self, levels):
+        for j, level in enumerate(levels):
+            self.session.alter(f"vip{j}", 0.6 + level / 2)
+            self.session.alter(f"vin{j}", 0.6 - level / 2)
+
+    def decisions(self, levels):
+        """Each slice's decision on the given differential inputs, one cycle later."""
+        self.apply(levels)
+        self.cycle()
+        return np.array([self.session.last(f"cmp{j}") > self.vdd / 2 for j in range(SLICES)])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    (folder / "bank.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
+    session = Session(folder / "bank.log")
+    session.load(folder / "bank.sp")
+    bank = Bank(session, vdd)
+    bank.cycle()
+
+    # offsets before trim
+    ideal = measure.ideal_thresholds("fine")
+    before = find_thresholds(bank.decisions, ideal - OFFSET_SPAN, ideal + OFFSET_SPAN, RESOLUTION["offset"])
+    offsets = before.values - ideal
+
+    # calibration by the controller
+    bank.apply(np.zeros(SLICES))
+    session.alter("vsel", vdd)
+    session.alter("vrst", vdd)
+    released = bank.next_read - PERIOD
+    done_at = None
+    for count in range(CAL_CYCLES):
+        bank.cycle()
+        if done_at is None and session.last("done") > vdd / 2:
+            done_at = count + 1
+    if done_at is None:
+        raise SimulationError(f"calibration not done {CAL_CYCLES} cycles after reset release")
+    trims = [[int(session.last(f"trim{5 * j + bit}") > vdd / 2) for bit in range(5)] for j in range(SLICES)]
+    trim_values = [sum(bit << place for place, bit in enumerate(word[:4])) - 16 * word[4] for word in trims]
+
+    # thresholds after calibration
+    fine = find_thresholds(bank.decisions, ideal - 1.5 * 0.010, ideal + 1.5 * 0.010, RESOLUTION["fine"])
+    session.alter("vrng", vdd)
+    for _ in range(2):
+        bank.cycle()
+    coarse_ideal = measure.ideal_thresholds("coarse")
+    coarse = find_thresholds(bank.decisions, coarse_ideal - 1.5 * 0.040, coarse_ideal + 1.5 * 0.040,
+                                     RESOLUTION["coarse"])
+
+    fine_errors = measure.threshold_errors(fine.values, "fine")
+    coarse_errors = measure.threshold_errors(coarse.values, "coarse")
+    unbracketed = sum(int(np.count_nonzero(~found.bracketed)) for found in (before, fine, coarse))
+    with open(folder / "bank_table.txt", "w") as table:
+        table.write("comparator offset_mv trim fine_error_lsb coarse_error_lsb\n")
+        for j in range(SLICES):
+            table.write(f"{j + 1} {offsets[j] * 1e3:+.3f} {trim_values[j]:+d} {fine_errors[j]:+.4f} {coarse_errors[j]:+.4f}\n")
+    print(f"reset released at {released:.4e} s, done after {done_at} cycles")
+    print(f"fine_error_lsb = {np.max(np.abs(fine_errors)):.4f}")
+    print(f"coarse_error_lsb = {np.max(np.abs(coarse_errors)):.4f}")
+    print(f"offset_sigma_mv = {np.std(offsets, ddof=1) * 1e3:.4f}")
+    print(f"offset_max_mv = {np.max(np.abs(offsets)) * 1e3:.4f}")
+    print(f"trim_spread = {max(trim_values) - min(trim_values)}")
+    print(f"unbracketed_thresholds = {unbracketed}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"bank failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,90 @@
+# ==============================================================================
+# minicore.py  Slices with their own inputs around the real drivers
+# ==============================================================================
+"""Netlist text shared by the slice benches (slice_gain, bank).
+
+Each slice gets its own input pair, so thresholds can be searched in parallel.
+Its B half samples its own pins, as the buses do in conversion, and the
+input switches take their bootstrapped gates from drivers referred to the
+common mode. Clock phases, VB, the rails and their bootstraps are the real
+blocks, loaded by every slice of the bench.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
+import make_core  # noqa: E402
+
+
+def twos_complement(value):
+    """The five trim bits, b0 first, of a trim value from -16 to 15."""
+    if not -16 <= value <= 15:
+        raise ValueError(f"trim {value} is outside -16..15")
+    return [(value >> bit) & 1 for bit in range(5)]
+
+
+def drivers(rangebit="rangec", zero="zeroc", short="shortc"):
+    """Clock generator, bias, rails and bootstraps. Needs nodes vddc, clkc, vrefc and cm."""
+    lines = ["* ---------------------------------------------------------------- drivers",
+             "* clock and mode inputs meet an inverter pair, as in the core"]
+    for name, pin, wn, wp in (("CK", "clkc", 1.0, 2.0), ("RG", rangebit, 0.5, 1.0), ("ZR", zero, 0.5, 1.0), ("SH", short, 0.5, 1.0)):
+        lines += [f"XI{name}1N {name.lower()}b {pin} 0 0 sg13_lv_nmos w={wn}u l=0.13u",
+                  f"XI{name}1P {name.lower()}b {pin} vddc vddc sg13_lv_pmos w={wp}u l=0.13u",
+                  f"XI{name}2N {name.lower()}i {name.lower()}b 0 0 sg13_lv_nmos w={4 * wn if name == 'CK' else wn}u l=0.13u",
+                  f"XI{name}2P {name.lower()}i {name.lower()}b vddc vddc sg13_lv_pmos w={4 * wp if name == 'CK' else wp}u l=0.13u"]
+    lines += ["XCLK cki rgi zri shi trkg trki trkc trks ref bst lat out rangel zerol vddc 0 eucwin_clkgen",
+              "XBIAS vrefc zerol vb vz vddc 0 eucwin_bias",
+              "XREF vrefc vz rangel zerol cm cm cm cm 0 0 0 0 r0 r1 rc rf vddc 0 eucwin_refnet",
+              "XBVB trkg vb gsw vddc 0 eucwin_boot",
+              "XBIP trki cm gip vddc 0 eucwin_boot",
+              "XBIN trki cm gin vddc 0 eucwin_boot",
+              "XBBP trki cm gbp vddc 0 eucwin_boot",
+              "XBBN trki cm gbn vddc 0 eucwin_boot"]
+    lines += [f"XB{rail} ref {rail.lower()} {gate.lower()} vddc 0 eucwin_boot" for rail, gate in make_core.RAIL_GATES.items()]
+    lines += ["* out is left with the load of the output register",
+              "COUT out 0 20f", ""]
+    return lines
+
+
+def slices(comparators, trims):
+    """One slice per entry: comparators[j] is the wiring (1..15) of slice j, trims[j] the node
+    prefix of its five active-high trim lines and half line, which get the core's inverters."""
+    table = make_core.wiring()
+    lines = ["* ---------------------------------------------------------------- slices"]
+    for j, k in enumerate(comparators):
+        rails_p, rails_n = table[k]
+        plates_p = " ".join(rail.lower() for rail in rails_p) + " " + " ".join(make_core.RAIL_GATES[rail].lower() for rail in rails_p)
+        plates_n = " ".join(rail.lower() for rail in rails_n) + " " + " ".join(make_core.RAIL_GATES[rail].lower() for rail in rails_n)
+        lines += [f"* slice {j}, wired as comparator {k}"]
+        for bit in range(5):
+            lines += [f"XT{j}_{bit}N tb{j}_{bit} {trims[j]}{bit} 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+                      f"XT{j}_{bit}P tb{j}_{bit} {trims[j]}{bit} vddc vddc sg13_lv_pmos w=1.0u l=0.13u"]
+        lines += [f"XT{j}_hN hb{j} {trims[j]}h 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+                  f"XT{j}_hP hb{j} {trims[j]}h vddc vddc sg13_lv_pmos w=1.0u l=0.13u",
+                  f"XS{j} ip{j} in{j} ip{j} in{j} gip gin gbp gbn vb gsw trkg bst lat",
+                  f"+ {plates_p}",
+                  f"+ {plates_n}",
+                  f"+ {' '.join(f'tb{j}_{bit}' for bit in range(5))} hb{j} cmp{j} vddc 0 eucwin_slice",
+                  f"CC{j} cmp{j} 0 5f"]
+    return lines + [""]
+
+
+def inputs(count, resistance, levels=None):
+    """A DC source per side and slice, behind its source resistance; levels are differential volts."""
+    lines = ["* ---------------------------------------------------------------- inputs"]
+    for j in range(count):
+        level = levels[j] if levels else 0.0
+        lines += [f"VIP{j} ips{j} 0 dc {0.6 + level / 2:.6f}",
+                  f"VIN{j} ins{j} 0 dc {0.6 - level / 2:.6f}",
+                  f"RIP{j} ips{j} ip{j} {resistance}",
+                  f"RIN{j} ins{j} in{j} {resistance}"]
+    lines += ["VCM cms 0 dc 0.6", "RCM cms cm 100", ""]
+    return lines
+
+
+def supplies():
+    return ["* ---------------------------------------------------------------- supplies",
+            "VSUP vsup 0 {vdd}", "RSUP vsup vddc 0.2", "CDEC vddc 0 2n",
+            "VREFS vrefs 0 0.320", "RREF vrefs vrefc 10", "CREF vrefc 0 1n",
+            "VCLK clks 0 PULSE(0 {vdd} 2n 50p 50p 1.95n 4n)", "RCLK clks clkc 50", ""]

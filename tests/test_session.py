@@ -1,0 +1,60 @@
+# ==============================================================================
+# test_session.py  Stepped transient in the shared ngspice library
+# ==============================================================================
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def run(script, tmp_path):
+    """Each session loads ngspice into its own process, as a bench does."""
+    code = "import sys; sys.path.insert(0, 'python')\nfrom eucwin.session import Session, SimulationError\n" + script
+    done = subprocess.run([sys.executable, "-c", code], cwd=Path(__file__).resolve().parents[1],
+                          capture_output=True, text=True, timeout=120, env={"PATH": "/usr/bin:/bin", "HOME": str(tmp_path)})
+    return done
+
+
+def test_stops_read_and_alter(tmp_path):
+    done = run(f"""
+s = Session({str(tmp_path / 'log')!r})
+s.load({str(CASES / 'rc_step.sp')!r})
+s.advance(1e-9)
+first = s.last('b')
+s.alter('v1', 0.0)
+s.advance(6e-9)
+print(s.last('time'), first, s.last('b'))
+""", tmp_path)
+    assert done.returncode == 0, done.stderr
+    time, first, second = map(float, done.stdout.split())
+    assert abs(time - 6e-9) < 1e-15
+    assert abs(first - (1 - math.exp(-1))) < 0.01
+    # after the source drops to 0 at 1 ns the node decays from 0.632 for 5 ns
+    assert abs(second - (1 - math.exp(-1)) * math.exp(-5)) < 0.005
+
+
+def test_missing_vector_fails(tmp_path):
+    done = run(f"""
+s = Session({str(tmp_path / 'log')!r})
+s.load({str(CASES / 'rc_step.sp')!r})
+s.advance(1e-9)
+try:
+    s.last('nosuchnode')
+except SimulationError as error:
+    print('refused', error)
+""", tmp_path)
+    assert "refused" in done.stdout, done.stdout + done.stderr
+
+
+def test_broken_deck_fails(tmp_path):
+    done = run(f"""
+s = Session({str(tmp_path / 'log')!r})
+try:
+    s.load({str(CASES / 'broken.sp')!r})
+    s.advance(1e-10)
+except SimulationError as error:
+    print('refused', error)
+""", tmp_path)
+    assert "refused" in done.stdout, done.stdout + done.stderr

@@ -1,0 +1,74 @@
+# ==============================================================================
+# Makefile  Build and test targets of the eucwin ADC
+# ==============================================================================
+
+NGSPICE ?= ngspice
+PYTHON  ?= python3
+
+BUILD   := build
+COSIM   := $(BUILD)/cosim
+
+CAL_RTL := rtl/eucwin_cal_cosim.sv rtl/eucwin_cal.sv
+
+CORNER  ?= tt
+RANGE   ?= 0
+SEED    ?= 1
+CONFIG  := signoff/eucwin.toml
+
+.PHONY: all cosim generated test sim cal signoff clean
+
+all: cosim generated test
+
+# ------------------------------------------------------------------------------
+# Calibration controller as a d_cosim library
+# ------------------------------------------------------------------------------
+# vlnggen names its output after the first argument ending in .v, so with .sv
+# sources it writes a bare .so (and _obj_dir), which is renamed here. The
+# compiler keeps Verilator's own flags, never -march=native.
+cosim: $(COSIM)/eucwin_cal_cosim.so
+
+$(COSIM)/eucwin_cal_cosim.so: $(CAL_RTL)
+	rm -rf $(COSIM)
+	mkdir -p $(COSIM)
+	cd $(COSIM) && $(NGSPICE) -b vlnggen -- \
+	    --top-module eucwin_cal_cosim \
+	    $(addprefix $(CURDIR)/,$(CAL_RTL)) \
+	    > vlnggen.log 2>&1
+	test -f $(COSIM)/.so || { cat $(COSIM)/vlnggen.log; exit 1; }
+	mv $(COSIM)/.so $@
+
+# ------------------------------------------------------------------------------
+# Generated netlists
+# ------------------------------------------------------------------------------
+generated:
+	$(PYTHON) spice/make_core.py > spice/eucwin_core.spice
+	$(PYTHON) spice/make_encoder.py > spice/eucwin_encoder.spice
+	$(PYTHON) spice/make_outreg.py > spice/eucwin_outreg.spice
+	cd benches && $(PYTHON) make_slice_gain.py > slice_gain.sp
+	$(PYTHON) benches/make_encoder_codes.py > benches/encoder_codes.sp
+	$(PYTHON) benches/make_outreg_capture.py > benches/outreg_capture.sp
+	$(PYTHON) benches/make_cal_cosim.py > benches/cal_cosim.sp
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+# The whole ADC at one corner: calibration, then a ramp across the window.
+sim: cosim
+	signoff sim $(CONFIG) adc_ramp --corner $(CORNER) --at window=$(RANGE)
+
+# Fifteen slices under the mismatch of draw SEED: trims, thresholds before and after.
+cal: cosim
+	signoff sim $(CONFIG) bank --corner $(CORNER) --samples 2 --seed $(SEED)
+	cat build/signoff/eucwin.sim.bank/spec/bank/*/bank_table.txt
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf $(COSIM)

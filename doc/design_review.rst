@@ -1,0 +1,174 @@
+=====================================
+eucwin design review
+=====================================
+
+1. Scope
+========
+
+The plan of eucwin was reviewed before design work by reviewers who had no part
+in it and saw only the specification and the plan. Each finding below is a
+failing case that was worked through the plan by reading. The plan was revised
+for each, and the table names the bench or run of this project that covers it.
+A status of *open* means that the covering run has not shown the fix to hold
+yet, with the reason given.
+
+2. Findings on the first plan
+=============================
+
+The first review gave DR1 to DR10, and a reading of the revised plan gave
+DR11 to DR14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 20 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - high
+     - A PMOS varactor is off at ss_cold after the reference step, and an NMOS
+       varactor alone then lifts G past VDD + 0.4 V at ff_hot.
+     - NMOS varactor only, G reset to a replica-biased V_B so the boost starts
+       with 0.2 to 0.35 V of overdrive.
+     - mpa_gain at tt, ss_cold and ff_hot (G before and after the boost, gain);
+       parametric_gain row.
+     - see 4
+   * - DR2
+     - high
+     - Latch inputs below their threshold at ss_cold, so the latch takes longer
+       than a cycle.
+     - Replica-biased V_B and bounded lift keep the latch inputs 0.2 V above
+       threshold.
+     - slice_gain (g_cm_latch); latch_decide at ss_cold.
+     - see 4
+   * - DR3
+     - high
+     - Group switches to VREF and to VSS leave different channel charge on the
+       floating plates, moving the outer thresholds by up to 1.2 LSB.
+     - Every group switch is bootstrapped from its own rail; calibration ties
+       all rails to VZ.
+     - bank thresholds at t = -7 and +7 in both windows.
+     - see 4
+   * - DR4
+     - high
+     - A one-sided reference assignment makes G's common mode depend on the
+       threshold.
+     - Balanced assignment, 28 or 29 units on VREF in every comparator, checked
+       by the core generator.
+     - spice/make_core.py check; bank thresholds in both windows.
+     - see 4
+   * - DR5
+     - high
+     - SHORT sampled one pin on both sides, so the calibration common mode
+       followed the input.
+     - Halves A and B, with bus switches that cross the B halves under SHORT.
+     - adc_ramp and adc_sine calibrate through the real bus switches.
+       A calibration with -320, 0 and +320 mV held at the input is not run yet.
+     - open
+   * - DR6
+     - high
+     - beta left out the floating arrays seen through their plate parasitics.
+     - beta includes C_F; C_bp under 3% of C_S; dummies on the G switches only.
+     - mpa_gain and slice_gain with the kit's junction areas.
+     - see 4
+   * - DR7
+     - high
+     - The kit's MOS model is quasi-static by default, so the varactor empties
+       instantly in simulation.
+     - Varactors use rfmode = 1.
+     - mpa_gain with rfmode 0 and 1.
+     - see 4
+   * - DR8
+     - medium
+     - A 1 mV trim step spans only -16 to +15 mV, and truncation leaves a whole
+       step.
+     - Step 1.3 to 2.2 mV, HALF after the search.
+     - slice_gain trim_step_mv and trim range; bank offsets and residuals.
+     - see 4
+   * - DR9
+     - medium
+     - Fifteen arrays on INP behind 100 ohm do not settle in a short TRK.
+     - TRK of at least 1.8 ns; each bank slice behind 1.5 kohm.
+     - clkgen_phases (TRK width); bank; adc_ramp with the shared input.
+     - see 4
+   * - DR10
+     - medium
+     - Device count and Newton iterations put CI over its time on two cores.
+     - Device budget 1,750, whole-core rows without mismatch, ramps in parallel.
+     - Measured CPU per cycle of the core, in the datasheet.
+     - see 4
+   * - DR11
+     - high
+     - A replica fed through a resistor gives about 1 V of overdrive at ff_hot,
+       so the channel never empties.
+     - eucwin_bias holds the replica's overdrive with a loop.
+     - bias_op, bias_loop and bias_startup at the three corners.
+     - see 4
+   * - DR12
+     - high
+     - Plate junctions at different voltages on the two sides during the lift
+       move the outer thresholds.
+     - C_bp under 3% of C_S, small plate-side drains.
+     - bank thresholds at t = -7 and +7 in both windows.
+     - see 4
+   * - DR13
+     - high
+     - A half-step offset present during the search shifts every trial level.
+     - HALF switched in only when DONE rises.
+     - Controller bench (cal_cosim); bank residuals.
+     - see 4
+   * - DR14
+     - medium
+     - Full-scale coarse input lifts one G above VDD + 0.4 V.
+     - Bounded control swing or a clamp on G.
+     - mpa_gain, G maximum at full-scale coarse input.
+     - see 4
+
+3. Findings on the revised plan
+===============================
+
+A second reading of the plan and the specification gave three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 20 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - DR15
+     - high
+     - Core wiring that gives one slice's trim to another is invisible when
+       every slice is nominal, and calibration then drives both trims to their
+       ends.
+     - The core generator wires TRIM[5(k-1)+b] and CMP[k-1] to slice k, and a
+       test reads the generated netlist back.
+     - tests/test_core_wiring.py. A whole-core run with mismatch is not run yet.
+     - open
+   * - DR16
+     - high
+     - The arrays push about 0.15 mA into VZ during calibration, which a
+       high-impedance divider turns into tens of mV of common-mode error.
+     - A low-impedance VZ divider switched in only while ZERO is high.
+     - bias_op (vz with ZERO high); bank, which holds the real divider.
+     - see 4
+   * - DR17
+     - high
+     - A sign-and-magnitude reading of TRIM against a two's-complement
+       controller applies -1 as -15 steps.
+     - TRIM is two's complement, -16 to +15, monotonic; CMP = 1 keeps a trial
+       bit; HALF acts towards increasing TRIM.
+     - latch_trim (monotonic offset); cal_cosim (final trims).
+     - see 4
+
+4. Status
+=========
+
+The status of each finding follows from the runs recorded in the datasheet.

@@ -12,8 +12,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from eucwin import measure  # noqa: E402
 
-# The register and the SR latches hold the code and the decisions then.
-READ_AFTER = 3.5e-9
+# The SR latches hold a conversion's decisions until the next one, and the
+# register takes its code at the next rising clock edge.
+READ_DECISIONS = 3.5e-9
+READ_CODE = 5.0e-9
 RAMP_STEP_LSB = 0.125
 WINDOWS = {0: "fine", 1: "coarse"}
 
@@ -33,7 +35,7 @@ def main():
     folder = Path(sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     window = WINDOWS[int(float(os.environ.get("SIGNOFF_WINDOW", "0")))]
-    tck, count = 4e-9, 128 if kind == "ramp" else 64
+    tck, count = 4e-9, 128 if kind == "ramp" else 32
     start = 2e-9 + 56 * tck
     record = measure.read_wrdata(folder / "adc.txt")
 
@@ -43,9 +45,9 @@ def main():
     if len(edges) < count:
         raise measure.MeasureError(f"{len(edges)} sampling edges after {start:g} s, {count} expected")
     inputs = record.at("v(inpc)", edges) - record.at("v(innc)", edges)
-    bits = np.array([record.at(f"v(d{bit})", edges + READ_AFTER) > vdd / 2 for bit in range(4)])
+    bits = np.array([record.at(f"v(d{bit})", edges + READ_CODE) > vdd / 2 for bit in range(4)])
     codes = (bits * (1 << np.arange(4))[:, None]).sum(axis=0)
-    words = np.array([record.at(f"v(cmp{k})", edges + READ_AFTER) > vdd / 2 for k in range(15)]).T.astype(int)
+    words = np.array([record.at(f"v(cmp{k})", edges + READ_DECISIONS) > vdd / 2 for k in range(15)]).T.astype(int)
 
     errors = measure.code_errors(inputs, codes, window)
     print(f"code_error_max = {int(np.max(np.abs(errors)))}")

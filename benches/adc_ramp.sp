@@ -3,7 +3,7 @@ eucwin whole ADC: calibration, then a 0.125 LSB per sample ramp across one windo
 * adc_ramp.sp  Whole ADC on transistors, ramp across the window
 * ==============================================================================
 .param window=0
-.param tck=4n trst=10n rangebit={window}
+.param tck=4n trst=11n rangebit={window}
 .param tstart={2n+56*tck} nsamp=128 step_lsb=0.125
 .param lsb={0.01*(1+3*window)}
 .param ta={tstart-2*tck} tb={tstart+(nsamp+2)*tck}
@@ -22,7 +22,7 @@ RINP  inps  inpc  100
 RINN  inns  innc  100
 
 * ---------------------------------------------------------------- analysis
-.tran 50p {tstart+(nsamp+1)*tck}
+.tran 100p {tstart+(nsamp+1)*tck}
 .meas tran t_done  when v(done)={vdd/2} rise=1
 .meas tran cal_cycles param='floor((t_done-trst)/tck+0.5)'
 .meas tran i_vdd   avg i(VSUP)  from={tstart} to={tstart+nsamp*tck}

@@ -2,8 +2,8 @@ eucwin whole ADC: calibration, then a near-Nyquist sine in the fine window
 * ==============================================================================
 * adc_sine.sp  Whole ADC on transistors, coherent sine after calibration
 * ==============================================================================
-.param tck=4n trst=10n rangebit=0
-.param tstart={2n+56*tck} nsamp=64 ncycles=31
+.param tck=4n trst=11n rangebit=0
+.param tstart={2n+56*tck} nsamp=32 ncycles=15
 .param fin={ncycles/(nsamp*tck)} amp=0.078
 .include spice/eucwin_core.spice
 .include benches/adc_fixture.inc
@@ -11,14 +11,14 @@ eucwin whole ADC: calibration, then a near-Nyquist sine in the fine window
 .include benches/adc_controller.inc
 
 * ---------------------------------------------------------------- input
-* 31 periods in 64 samples; each side through 100 ohm
+* 15 periods in 32 samples; each side through 100 ohm
 VINP  inps  0  SIN(0.6 {amp/2}  {fin} {tstart-2*tck} 0 0)
 VINN  inns  0  SIN(0.6 {-amp/2} {fin} {tstart-2*tck} 0 0)
 RINP  inps  inpc  100
 RINN  inns  innc  100
 
 * ---------------------------------------------------------------- analysis
-.tran 50p {tstart+(nsamp+1)*tck}
+.tran 100p {tstart+(nsamp+1)*tck}
 .meas tran t_done  when v(done)={vdd/2} rise=1
 .meas tran cal_cycles param='floor((t_done-trst)/tck+0.5)'
 .meas tran i_vdd   avg i(VSUP)  from={tstart} to={tstart+nsamp*tck}

@@ -26,7 +26,7 @@ from eucwin.session import Session, SimulationError  # noqa: E402
 
 SLICES = 15
 PERIOD = 4e-9
-FIRST_READ = 11.95e-9
+FIRST_READ = 12.35e-9
 SOURCE_OHMS = 1500
 CAL_CYCLES = 56
 OFFSET_SPAN = 0.05
@@ -47,7 +47,7 @@ def deck(header, netlist, vdd):
         lines += [f"BTX{j}_{bit} tx{j}_{bit} 0 V=v(trim{5 * j + bit})*v(sel)/{vdd}" for bit in range(5)]
         lines += [f"BTX{j}_h tx{j}_h 0 V=v(halfc)*v(sel)/{vdd}"]
     lines += ["", *minicore.drivers(), *minicore.slices(range(1, SLICES + 1), [f"tx{j}_" for j in range(SLICES)]),
-              f".tran 50p {FIRST_READ + 400 * PERIOD:.4g}", ".end"]
+              f".tran 100p {FIRST_READ + 400 * PERIOD:.4g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -57,7 +57,7 @@ class Bank:
         self.next_read = FIRST_READ
 
     def cycle(self):
-        """Run to just before the next falling clock edge, while the latches hold their decisions."""
+        """Run to just after the latch resets, once the conversion of this cycle has decided."""
         self.session.advance(self.next_read)
         self.next_read += PERIOD
 

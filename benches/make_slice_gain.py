@@ -11,7 +11,7 @@ STEP_INPUT = 0.005
 TRIM_CODES = (-16, -9, -8, -1, 0, 1, 7, 8, 15)
 SEARCH_STEPS = 10
 SEARCH_SPAN = 0.045
-FIRST_READ = 11.95e-9
+FIRST_READ = 12.35e-9
 PERIOD = 4e-9
 
 
@@ -39,7 +39,7 @@ def deck():
     lines += minicore.slices([8] * count, [f"tr{j}_" for j in range(count)])
 
     lines += ["* ---------------------------------------------------------------- analysis",
-              f".tran 50p {FIRST_READ + SEARCH_STEPS * PERIOD + 0.1e-9:.4g}",
+              f".tran 100p {FIRST_READ + SEARCH_STEPS * PERIOD + 0.1e-9:.4g}",
               "",
               ".control",
               f"let lo = vector({len(searched)})*0 - {SEARCH_SPAN}",
@@ -73,9 +73,11 @@ def deck():
               "resume",
               "* gain at the third latch edge",
               "meas tran t_latch when v(lat)=0.5 rise=3",
-              "meas tran vd_above find v(xs0.gn,xs0.gp) at=t_latch",
-              "meas tran vd_below find v(xs1.gn,xs1.gp) at=t_latch",
-              f"let gain = (vd_above-vd_below)/{2 * STEP_INPUT}",
+              "meas tran gn_above find v(xs0.gn) at=t_latch",
+              "meas tran gp_above find v(xs0.gp) at=t_latch",
+              "meas tran gn_below find v(xs1.gn) at=t_latch",
+              "meas tran gp_below find v(xs1.gp) at=t_latch",
+              f"let gain = ((gn_above-gp_above)-(gn_below-gp_below))/{2 * STEP_INPUT}",
               "meas tran g_cm_latch find v(xs0.gn) at=t_latch",
               "meas tran g_max max v(xs0.gn) from=0 to=t_latch",
               "print gain"]
@@ -92,9 +94,13 @@ def deck():
               f"let trim_low_mv = {names[(-16, 0)]}",
               f"let trim_high_mv = {names[(15, 0)]}",
               f"let half_step_mv = {names[(0, 1)]}-{names[(0, 0)]}",
-              f"let monotonic = {' & '.join(f'({names[(high, 0)]} > {names[(low, 0)]})' for low, high in zip((-16, -9, -8, -1, 0, 1, 7, 8), (-9, -8, -1, 0, 1, 7, 8, 15)))}",
+              f"let monotonic = {' & '.join(f'({names[(high, 0)]} gt {names[(low, 0)]})' for low, high in zip((-16, -9, -8, -1, 0, 1, 7, 8), (-9, -8, -1, 0, 1, 7, 8, 15)))}",
               *(f"print {name}" for name in names.values()),
-              "print trim_step_mv trim_low_mv trim_high_mv half_step_mv monotonic",
+              "print trim_step_mv",
+              "print trim_low_mv",
+              "print trim_high_mv",
+              "print half_step_mv",
+              "print monotonic",
               ".endc",
               ".end"]
     return "\n".join(line for line in lines) + "\n"

@@ -21,7 +21,7 @@ Xti2p    TRKI  TI1   VDD VDD sg13_lv_pmos w=4u    l=0.13u ng=2
 Xti2n    TRKI  TI1   VSS VSS sg13_lv_nmos w=2u    l=0.13u
 
 * ------------------------------------------------------------------ delay line
-* Two RC stages set the REF width and the BST to LAT time. Only the rising
+* Three RC stages set the REF width, the REF to BST gap and the BST to LAT time. Only the rising
 * CLK edge is delayed, the reset is fast. The delay still spreads about 2:1
 * from ff_hot to ss_cold, so the first stage is sized for REF at ff_hot.
 * The detectors have wide PMOS because a balanced inverter switches near
@@ -38,6 +38,14 @@ Xr2r     SL2   SR2   VSS rppd w=0.5u l=16u
 Xr2c     SL2   VSS   cap_cmim w=3u l=3u
 Xa2p     TAPC  SL2   VDD VDD sg13_lv_pmos w=3u    l=0.13u
 Xa2n     TAPC  SL2   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+* third stage: the rail bootstraps need about 0.25 ns to release their
+* gates after REF falls, and the boost must wait for the plates to float
+Xr3p     SL3   TAPC  VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xr3n     SR3   TAPC  VSS VSS sg13_lv_nmos w=1u    l=0.13u
+Xr3r     SL3   SR3   VSS rppd w=0.5u l=20u
+Xr3c     SL3   VSS   cap_cmim w=3u l=3u
+Xa3p     TAPD  SL3   VDD VDD sg13_lv_pmos w=3u    l=0.13u
+Xa3n     TAPD  SL3   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
 
 * ------------------------------------------------------------------ reference
 * REF = not TRKI and not TAPA, so it cannot overlap TRKI
@@ -47,26 +55,28 @@ Xrefn1   REF   TRKI  VSS VSS sg13_lv_nmos w=1u    l=0.13u
 Xrefn2   REF   TAPA  VSS VSS sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------ boost
-* BST = CK and TAPA. It rises one gate after REF falls.
+* BST = CK and TAPC, one RC stage after REF falls, once the plates float
 Xbsp1    BSN   CK    VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xbsp2    BSN   TAPA  VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xbsp2    BSN   TAPC  VDD VDD sg13_lv_pmos w=1u    l=0.13u
 Xbsn1    BSN   CK    BSM VSS sg13_lv_nmos w=1u    l=0.13u
-Xbsn2    BSM   TAPA  VSS VSS sg13_lv_nmos w=1u    l=0.13u
+Xbsn2    BSM   TAPC  VSS VSS sg13_lv_nmos w=1u    l=0.13u
 Xbsip    BST   BSN   VDD VDD sg13_lv_pmos w=4u    l=0.13u
 Xbsin    BST   BSN   VSS VSS sg13_lv_nmos w=2u    l=0.13u
 
 * ------------------------------------------------------------------ latch
-* LAT = CK and TAPC
+* LAT = CK and TAPD
 Xltp1    LTN   CK    VDD VDD sg13_lv_pmos w=2u    l=0.13u
-Xltp2    LTN   TAPC  VDD VDD sg13_lv_pmos w=2u    l=0.13u
+Xltp2    LTN   TAPD  VDD VDD sg13_lv_pmos w=2u    l=0.13u
 Xltn1    LTN   CK    LTM VSS sg13_lv_nmos w=2u    l=0.13u
-Xltn2    LTM   TAPC  VSS VSS sg13_lv_nmos w=2u    l=0.13u
+Xltn2    LTM   TAPD  VSS VSS sg13_lv_nmos w=2u    l=0.13u
 Xltip    LAT   LTN   VDD VDD sg13_lv_pmos w=12u   l=0.13u ng=4
 Xltin    LAT   LTN   VSS VSS sg13_lv_nmos w=6u    l=0.13u ng=2
 
 * ------------------------------------------------------------------ output register clock
-Xou1p    OU1   CKB   VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xou1n    OU1   CKB   VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
+* OUT rises with CLK: the decisions of the last conversion are still held
+* then, and the encoder has had the whole reset phase to settle.
+Xou1p    OU1   CK    VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xou1n    OU1   CK    VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
 Xou2p    OUT   OU1   VDD VDD sg13_lv_pmos w=2u    l=0.13u
 Xou2n    OUT   OU1   VSS VSS sg13_lv_nmos w=1u    l=0.13u
 

@@ -68,6 +68,14 @@ class Session:
             raise SimulationError(f"'{text}': {self.errors[before]}")
 
     def load(self, deck):
+        """Read the start-up file that the ngspice program would read (the shared
+        library reads none), then the deck."""
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        startup = Path(folder, ".spiceinit") if folder else None
+        if startup and startup.is_file():
+            for line in startup.read_text().splitlines():
+                if line.strip() and not line.lstrip().startswith("*"):
+                    self.command(line.strip())
         self.command(f"source {Path(deck)}")
 
     def advance(self, time):

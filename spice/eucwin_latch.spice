@@ -44,6 +44,12 @@ Xtrim4b  T4B   ON T4B   VSS sg13_lv_nmos w=0.3u  l=0.18u ng=2
 Xtrim4c  T4B   ON T4B   VSS sg13_lv_nmos w=0.6u  l=0.18u ng=4
 Xtrim4d  T4B   ON T4B   VSS sg13_lv_nmos w=1.2u  l=0.18u ng=8
 Xtrim4e  T4B   ON T4B   VSS sg13_lv_nmos w=0.15u l=0.18u
+* One unit more on the sign bit: with all 31 units in (T = -1) the sides
+* balanced to +0.35 mV against T = 0 at the boosted common mode, which broke
+* monotonicity at the sign change (slice_gain, tt). Its dummy keeps OP and ON
+* at the same device count.
+Xtrim4f  T4B   ON T4B   VSS sg13_lv_nmos w=0.15u l=0.18u
+Xtrimdp2 VDD   OP VDD   VSS sg13_lv_nmos w=0.15u l=0.18u
 
 * ------------------------------------------------------------------ hold
 * OP and ON drive only inverters, and SP and SN drive only NMOS gates whose

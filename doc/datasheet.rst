@@ -1,0 +1,129 @@
+=====================================
+eucwin 4-bit windowed flash ADC
+=====================================
+
+1. Description
+==============
+
+eucwin digitises the error voltage of a buck controller at 250 MS/s on IHP
+SG13G2 with the 1.2 V sg13_lv devices. Fifteen comparators sample the
+differential input on cap_cmim arrays, subtract their thresholds as reference
+charge, and take their gain from an NMOS-varactor parametric amplifier ahead of
+a StrongARM latch. There is no static preamplifier. A calibration controller
+trims each latch at start-up through a signed 5-bit load-capacitor trim.
+
+RANGE selects one of two windows. The fine window covers ±80 mV differential
+with a 10 mV LSB and the coarse window ±320 mV with a 40 mV LSB. The range
+changes only the reference charge, never the input. The input common mode is
+0.6 V.
+
+Every figure in this document comes from the schematic (no layout is drawn
+yet) and names the run that made it.
+
+2. Pins
+=======
+
+The pins of eucwin_core are listed below.
+
+======== ========= ==========================================================
+Pin      Direction Description
+======== ========= ==========================================================
+VDD, VSS supply    1.08 to 1.32 V
+INP, INN input     differential input, common mode 0.6 V, source impedance
+                   up to 100 ohm per side
+VREF     input     0.320 V, decoupled on the chip (1 nF behind 10 ohm in the
+                   benches)
+CLK      input     250 MHz conversion clock; a conversion starts on its rising
+                   edge
+RANGE    input     0 fine window, 1 coarse window; retimed on the falling CLK
+                   edge
+ZERO     input     calibration: every rail tied to VZ = 28/64 VREF
+SHORT    input     calibration: B halves of the arrays sample the other pin
+TRIM0-74 input     trim of comparator k on TRIM[5(k-1)+4 : 5(k-1)], two's
+                   complement, -16 to +15; change only while CLK is low
+HALF     input     adds half a trim step to every comparator, towards higher
+                   TRIM
+CMP0-14  output    held decision of comparator k on CMP[k-1], valid from about
+                   2 ns after the rising CLK edge until the next decision
+D0-3     output    registered code, the number of comparators that read 1,
+                   clocked on the rising CLK edge after the conversion
+======== ========= ==========================================================
+
+Every digital input meets one transistor inverter inside the core, so a pin
+loads only gates.
+
+3. Operation
+============
+
+3.1 Conversion
+--------------
+
+Each conversion takes one clock period. The phases are made by eucwin_clkgen
+from the rising CLK edge, as given in the next table for the typical corner
+(clkgen_phases and the whole-core runs).
+
+======= ============================================================
+Phase   Action
+======= ============================================================
+TRKG    falls first: G_P and G_N leave V_B at a signal-independent
+        instant
+TRKI    falls one gate later: the plates keep the input
+REF     the six plate groups of each array go to their rails
+BST     one RC stage after REF: the varactor source and drain step
+        from VSS to VDD while the plates float
+LAT     one RC stage after BST: the latch decides, and its SR latch
+        holds the decision until the next one
+CLK low latch reset, varactors back in inversion, G tracks V_B, plates
+        track the input
+======= ============================================================
+
+3.2 Thresholds
+--------------
+
+Comparator k has its threshold at (k - 8) LSB. The threshold is set by how
+many units of each array go to VREF: with t = k - 8 the fine window puts
+14 + ceil(t/2) units of the P array and 14 - floor(t/2) of the N array on
+VREF, and the coarse window 14 + 2t and 14 - 2t. Every comparator thus keeps
+28 or 29 units on VREF, so its common mode does not depend on its threshold.
+The groups are wired to four rails (R0 = VSS, R1 = VREF, RC = VREF in the
+coarse window, RF = VREF in the fine window) by spice/make_core.py, which
+checks the unit counts when it writes the core.
+
+3.3 Calibration
+---------------
+
+After reset release the controller (rtl/eucwin_cal.sv) raises ZERO and SHORT,
+waits two cycles, and runs a successive-approximation search on all fifteen
+trims at once, MSB first, in offset binary. Each trial waits two cycles and
+takes seven votes of CMP; a majority of ones keeps the trial bit, because a
+comparator that reads 1 with both inputs at the common mode has its threshold
+below zero and needs a higher TRIM. The search takes 48 cycles, then ZERO and
+SHORT fall and DONE and HALF rise. TRIM is two's complement, and a higher TRIM
+raises the threshold monotonically.
+
+During calibration all rails go to VZ, which eucwin_bias makes from a divider
+of VREF switched in only while ZERO is high. The arrays push about 0.15 mA
+into VZ then, and VREF supplies 1.3 mA to the divider (bias_op).
+
+4. Blocks
+=========
+
+The blocks and their device counts are given below.
+
+RESULTS_BLOCKS
+
+5. Characteristics
+==================
+
+RESULTS_TABLE
+
+6. Simulation
+=============
+
+RESULTS_SIM
+
+7. Open items
+=============
+
+Every row that is not met, and every part of the specification that is not
+built yet, is listed with its reason in signoff/pending.

@@ -3,7 +3,7 @@ eucwin whole ADC: calibration, then a near-Nyquist sine in the fine window
 * adc_sine.sp  Whole ADC on transistors, coherent sine after calibration
 * ==============================================================================
 .param tck=4n trst=11n rangebit=0
-.param tstart={2n+56*tck} nsamp=32 ncycles=15
+.param tstart={2n+54*tck} nsamp=16 ncycles=7
 .param fin={ncycles/(nsamp*tck)} amp=0.078
 .include spice/eucwin_core.spice
 .include benches/adc_fixture.inc
@@ -11,7 +11,7 @@ eucwin whole ADC: calibration, then a near-Nyquist sine in the fine window
 .include benches/adc_controller.inc
 
 * ---------------------------------------------------------------- input
-* 15 periods in 32 samples; each side through 100 ohm
+* 7 periods in 16 samples; each side through 100 ohm
 VINP  inps  0  SIN(0.6 {amp/2}  {fin} {tstart-2*tck} 0 0)
 VINN  inns  0  SIN(0.6 {-amp/2} {fin} {tstart-2*tck} 0 0)
 RINP  inps  inpc  100

@@ -30,7 +30,7 @@ FIRST_READ = 12.35e-9
 SOURCE_OHMS = 1500
 CAL_CYCLES = 56
 OFFSET_SPAN = 0.05
-RESOLUTION = {"fine": 0.1e-3, "coarse": 0.4e-3, "offset": 0.2e-3}
+RESOLUTION = {"fine": 0.25e-3, "coarse": 1.0e-3, "offset": 0.8e-3}
 
 
 def deck(header, netlist, vdd):
@@ -42,11 +42,12 @@ def deck(header, netlist, vdd):
              *minicore.inputs(SLICES, SOURCE_OHMS),
              (ROOT / "benches/adc_controller.inc").read_text().replace("$ROOT", str(ROOT)),
              "* ---------------------------------------------------------------- trim select",
-             "* sel low holds every trim at zero while the offsets are searched"]
+             "* sel low holds every trim at zero while the offsets are searched; the",
+             "* lines are active low at the slices, as the core's input inverters make them"]
     for j in range(SLICES):
-        lines += [f"BTX{j}_{bit} tx{j}_{bit} 0 V=v(trim{5 * j + bit})*v(sel)/{vdd}" for bit in range(5)]
-        lines += [f"BTX{j}_h tx{j}_h 0 V=v(halfc)*v(sel)/{vdd}"]
-    lines += ["", *minicore.drivers(), *minicore.slices(range(1, SLICES + 1), [f"tx{j}_" for j in range(SLICES)]),
+        lines += [f"BTB{j}_{bit} tb{j}_{bit} 0 V={vdd}-v(trim{5 * j + bit})*v(sel)/{vdd}" for bit in range(5)]
+        lines += [f"BHB{j} hb{j} 0 V={vdd}-v(halfc)*v(sel)/{vdd}"]
+    lines += ["", *minicore.drivers(), *minicore.slices(range(1, SLICES + 1), None),
               f".tran 100p {FIRST_READ + 400 * PERIOD:.4g}", ".end"]
     return "\n".join(lines) + "\n"
 

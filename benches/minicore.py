@@ -49,7 +49,8 @@ def drivers(rangebit="rangec", zero="zeroc", short="shortc"):
 
 def slices(comparators, trims):
     """One slice per entry: comparators[j] is the wiring (1..15) of slice j, trims[j] the node
-    prefix of its five active-high trim lines and half line, which get the core's inverters."""
+    prefix of its five active-high trim lines and half line, which get the core's inverters.
+    Without trims the active-low lines tb<j>_<bit> and hb<j> are left to the bench."""
     table = make_core.wiring()
     lines = ["* ---------------------------------------------------------------- slices"]
     for j, k in enumerate(comparators):
@@ -57,12 +58,13 @@ def slices(comparators, trims):
         plates_p = " ".join(rail.lower() for rail in rails_p) + " " + " ".join(make_core.RAIL_GATES[rail].lower() for rail in rails_p)
         plates_n = " ".join(rail.lower() for rail in rails_n) + " " + " ".join(make_core.RAIL_GATES[rail].lower() for rail in rails_n)
         lines += [f"* slice {j}, wired as comparator {k}"]
-        for bit in range(5):
-            lines += [f"XT{j}_{bit}N tb{j}_{bit} {trims[j]}{bit} 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-                      f"XT{j}_{bit}P tb{j}_{bit} {trims[j]}{bit} vddc vddc sg13_lv_pmos w=1.0u l=0.13u"]
-        lines += [f"XT{j}_hN hb{j} {trims[j]}h 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-                  f"XT{j}_hP hb{j} {trims[j]}h vddc vddc sg13_lv_pmos w=1.0u l=0.13u",
-                  f"XS{j} ip{j} in{j} ip{j} in{j} gip gin gbp gbn vb gsw trkg bst lat",
+        if trims:
+            for bit in range(5):
+                lines += [f"XT{j}_{bit}N tb{j}_{bit} {trims[j]}{bit} 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+                          f"XT{j}_{bit}P tb{j}_{bit} {trims[j]}{bit} vddc vddc sg13_lv_pmos w=1.0u l=0.13u"]
+            lines += [f"XT{j}_hN hb{j} {trims[j]}h 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+                      f"XT{j}_hP hb{j} {trims[j]}h vddc vddc sg13_lv_pmos w=1.0u l=0.13u"]
+        lines += [f"XS{j} ip{j} in{j} ip{j} in{j} gip gin gbp gbn vb gsw trkg bst lat",
                   f"+ {plates_p}",
                   f"+ {plates_n}",
                   f"+ {' '.join(f'tb{j}_{bit}' for bit in range(5))} hb{j} cmp{j} vddc 0 eucwin_slice",

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from eucwin import measure  # noqa: E402
+from eucwin.sampling import fit_delay  # noqa: E402
 
 # The SR latches hold a conversion's decisions until the next one, and the
 # register takes its code at the next rising clock edge.
@@ -18,6 +19,10 @@ READ_DECISIONS = 3.5e-9
 READ_CODE = 5.0e-9
 RAMP_STEP_LSB = 0.125
 WINDOWS = {0: "fine", 1: "coarse"}
+# The arrays follow the pins through their switches with a lag, so the codes
+# belong to the input a little before the TRKG edge. One delay for the whole
+# run, within this span, is fitted and printed.
+DELAYS = np.arange(-1000, 1001, 10) * 1e-12
 
 
 def falling_edges(time, volts, level):
@@ -44,12 +49,18 @@ def main():
     edges = edges[edges >= start - tck / 4][:count]
     if len(edges) < count:
         raise measure.MeasureError(f"{len(edges)} sampling edges after {start:g} s, {count} expected")
-    inputs = record.at("v(inpc)", edges) - record.at("v(innc)", edges)
     bits = np.array([record.at(f"v(d{bit})", edges + READ_CODE) > vdd / 2 for bit in range(4)])
     codes = (bits * (1 << np.arange(4))[:, None]).sum(axis=0)
     words = np.array([record.at(f"v(cmp{k})", edges + READ_DECISIONS) > vdd / 2 for k in range(15)]).T.astype(int)
 
-    errors = measure.code_errors(inputs, codes, window)
+    def pins(times):
+        return record.at("v(inpc)", times) - record.at("v(innc)", times)
+
+    at_edge = measure.code_errors(pins(edges), codes, window)
+    delay, errors = fit_delay(pins, edges, codes, window, DELAYS)
+    inputs = pins(edges + delay)
+    print(f"aperture_delay_ps = {delay * 1e12:.0f}")
+    print(f"code_error_at_edge_max = {int(np.max(np.abs(at_edge)))}")
     print(f"code_error_max = {int(np.max(np.abs(errors)))}")
     print(f"code_error_rms_lsb = {float(np.sqrt(np.mean(errors ** 2))):.4f}")
     print(f"bubbles = {measure.bubbles(words)}")

@@ -42,12 +42,14 @@ def deck(header, netlist, vdd):
              *minicore.inputs(SLICES, SOURCE_OHMS),
              (ROOT / "benches/adc_controller.inc").read_text().replace("$ROOT", str(ROOT)),
              "* ---------------------------------------------------------------- trim select",
-             "* sel low holds every trim at zero while the offsets are searched; the",
-             "* lines are active low at the slices, as the core's input inverters make them"]
+             "* sel low holds every trim at zero, and ZERO low against the controller's",
+             "* reset value, while the offsets are searched; the trim lines are active",
+             "* low at the slices, as the core's input inverters make them",
+             f"BZX zerox 0 V=v(zeroc)*v(sel)/{vdd}"]
     for j in range(SLICES):
         lines += [f"BTB{j}_{bit} tb{j}_{bit} 0 V={vdd}-v(trim{5 * j + bit})*v(sel)/{vdd}" for bit in range(5)]
         lines += [f"BHB{j} hb{j} 0 V={vdd}-v(halfc)*v(sel)/{vdd}"]
-    lines += ["", *minicore.drivers(), *minicore.slices(range(1, SLICES + 1), None),
+    lines += ["", *minicore.drivers(zero="zerox"), *minicore.slices(range(1, SLICES + 1), None),
               f".tran 100p {FIRST_READ + 400 * PERIOD:.4g}", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -110,7 +110,30 @@ into VZ then, and VREF supplies 1.3 mA to the divider (bias_op).
 
 The blocks and their device counts are given below.
 
-RESULTS_BLOCKS
+============== ==== =========================================================
+Block          PSP  Function
+============== ==== =========================================================
+eucwin_clkgen  90   TRKG, TRKI, TRKC, TRKS, REF, BST, LAT and OUT from CLK;
+                    RANGE, ZERO and SHORT retimed on the falling CLK edge
+eucwin_boot    13   constant-Vgs gate drive for the switches of one source
+                    node (13 in the core)
+eucwin_bias    12   V_B from a replica loop; VZ divider switched by ZERO
+eucwin_refnet  26   rails R0, R1, RC, RF and the four input-bus switches
+eucwin_sampler 12   one side of a slice: 32 cap_cmim units of 2 x 2 um in
+                    groups of 16, 8, 4, 2, 1, 1, input and group switches
+eucwin_mpa     12   two NMOS varactors (W = 3.5 um, L = 1 um, NQS model), G
+                    switches with dummies, boost driver
+eucwin_latch   41   StrongARM latch with clamps, 5-bit and half-unit trim,
+                    SR latch and buffer
+eucwin_slice   77   two samplers, one varactor stage and one latch
+eucwin_encoder 178  bubble correction and ROM encoder
+eucwin_outreg  68   four flip-flops
+eucwin_core    1866 all of the above, with fifteen slices and 84 input
+                    inverters; 963 cap_cmim units
+============== ==== =========================================================
+
+The core is 7% over the plan's budget of 1,750 devices, mostly in the
+encoder (178 against 150) and the clock generator (90 against 70).
 
 5. Characteristics
 ==================

@@ -143,7 +143,36 @@ RESULTS_TABLE
 6. Simulation
 =============
 
-RESULTS_SIM
+Every bench runs in ngspice 45 with the kit's PSP models through OSDI, one
+thread a run, with ``method=gear reltol=2e-4 trtol=10 xtrtol=10 rshunt=1e10``.
+``rshunt`` gives the nodes that only capacitors and off devices reach (G, the
+floating plates, the bootstrap capacitors) a DC path of 10 Gohm, without which
+the operating point failed at ss_cold. It moves a G node by less than 1 uV in a
+conversion. Gear integration passes the boost edges on which the trapezoidal
+method stopped with 'timestep too small'. The varactors use the NQS model
+(rfmode = 1). Schematics carry the kit's junction areas, which the device
+subcircuits compute when as, ad, ps and pd are left at zero, and estimated wire
+loads as cparasitic elements.
+
+The cost of a whole-core run is given below, from a 26 ns run of the core with
+DC inputs at tt outside CI (6.5 clock periods after the operating point).
+
+=================================== ============ ==========
+Quantity                            Measured     Plan
+=================================== ============ ==========
+PSP devices in eucwin_core          1,866        1,750
+circuit equations                   8,633
+accepted time points per cycle      248          80
+rejected time points per cycle      95
+Newton iterations per cycle         1,270        360
+CPU per cycle (s)                   CPU_PER_CYCLE 6.7
+=================================== ============ ==========
+
+A run with three slices in place of fifteen needed the same number of time
+points, so the shared drivers (clock generator and bootstraps) set the time
+step, and the device count sets the cost of each point. The whole-core sine
+(72 cycles) fits CI; the whole-core ramp (about 186 cycles) does not fit the
+time that CI can give it.
 
 7. Open items
 =============

@@ -36,7 +36,7 @@ DR11 to DR14.
        with 0.2 to 0.35 V of overdrive.
      - mpa_gain at tt, ss_cold and ff_hot (G before and after the boost, gain);
        parametric_gain row.
-     - see 4
+     - fixed at tt and ff_hot; open at ss_cold
    * - DR2
      - high
      - Latch inputs below their threshold at ss_cold, so the latch takes longer
@@ -44,7 +44,7 @@ DR11 to DR14.
      - Replica-biased V_B and bounded lift keep the latch inputs 0.2 V above
        threshold.
      - slice_gain (g_cm_latch); latch_decide at ss_cold.
-     - see 4
+     - open
    * - DR3
      - high
      - Group switches to VREF and to VSS leave different channel charge on the
@@ -52,7 +52,7 @@ DR11 to DR14.
      - Every group switch is bootstrapped from its own rail; calibration ties
        all rails to VZ.
      - bank thresholds at t = -7 and +7 in both windows.
-     - see 4
+     - open
    * - DR4
      - high
      - A one-sided reference assignment makes G's common mode depend on the
@@ -60,7 +60,7 @@ DR11 to DR14.
      - Balanced assignment, 28 or 29 units on VREF in every comparator, checked
        by the core generator.
      - spice/make_core.py check; bank thresholds in both windows.
-     - see 4
+     - fixed
    * - DR5
      - high
      - SHORT sampled one pin on both sides, so the calibration common mode
@@ -74,59 +74,59 @@ DR11 to DR14.
      - beta left out the floating arrays seen through their plate parasitics.
      - beta includes C_F; C_bp under 3% of C_S; dummies on the G switches only.
      - mpa_gain and slice_gain with the kit's junction areas.
-     - see 4
+     - fixed
    * - DR7
      - high
      - The kit's MOS model is quasi-static by default, so the varactor empties
        instantly in simulation.
      - Varactors use rfmode = 1.
      - mpa_gain with rfmode 0 and 1.
-     - see 4
+     - fixed
    * - DR8
      - medium
      - A 1 mV trim step spans only -16 to +15 mV, and truncation leaves a whole
        step.
      - Step 1.3 to 2.2 mV, HALF after the search.
      - slice_gain trim_step_mv and trim range; bank offsets and residuals.
-     - see 4
+     - open
    * - DR9
      - medium
      - Fifteen arrays on INP behind 100 ohm do not settle in a short TRK.
      - TRK of at least 1.8 ns; each bank slice behind 1.5 kohm.
      - clkgen_phases (TRK width); bank; adc_ramp with the shared input.
-     - see 4
+     - fixed
    * - DR10
      - medium
      - Device count and Newton iterations put CI over its time on two cores.
      - Device budget 1,750, whole-core rows without mismatch, ramps in parallel.
      - Measured CPU per cycle of the core, in the datasheet.
-     - see 4
+     - open
    * - DR11
      - high
      - A replica fed through a resistor gives about 1 V of overdrive at ff_hot,
        so the channel never empties.
      - eucwin_bias holds the replica's overdrive with a loop.
      - bias_op, bias_loop and bias_startup at the three corners.
-     - see 4
+     - fixed; open in part
    * - DR12
      - high
      - Plate junctions at different voltages on the two sides during the lift
        move the outer thresholds.
      - C_bp under 3% of C_S, small plate-side drains.
      - bank thresholds at t = -7 and +7 in both windows.
-     - see 4
+     - open
    * - DR13
      - high
      - A half-step offset present during the search shifts every trial level.
      - HALF switched in only when DONE rises.
      - Controller bench (cal_cosim); bank residuals.
-     - see 4
+     - fixed
    * - DR14
      - medium
      - Full-scale coarse input lifts one G above VDD + 0.4 V.
      - Bounded control swing or a clamp on G.
      - mpa_gain, G maximum at full-scale coarse input.
-     - see 4
+     - open
 
 3. Findings on the revised plan
 ===============================
@@ -158,7 +158,7 @@ A second reading of the plan and the specification gave three more cases.
        high-impedance divider turns into tens of mV of common-mode error.
      - A low-impedance VZ divider switched in only while ZERO is high.
      - bias_op (vz with ZERO high); bank, which holds the real divider.
-     - see 4
+     - open
    * - DR17
      - high
      - A sign-and-magnitude reading of TRIM against a two's-complement
@@ -166,9 +166,40 @@ A second reading of the plan and the specification gave three more cases.
      - TRIM is two's complement, -16 to +15, monotonic; CMP = 1 keeps a trial
        bit; HALF acts towards increasing TRIM.
      - latch_trim (monotonic offset); cal_cosim (final trims).
-     - see 4
+     - fixed at tt; open at ff_hot
 
 4. Status
 =========
 
-The status of each finding follows from the runs recorded in the datasheet.
+The status above follows from the runs named in the datasheet and in the
+design notes. The open findings are explained below.
+
+* DR1 and DR2. At tt and ff_hot the G nodes lift from about 0.53 V to 1.14 V in
+  the boost and the latch inputs sit at about 1.12 V (slice_gain), well above
+  threshold. At ss_cold the delay line of the clock generator puts LAT after
+  the falling clock edge, so no decision is made there. The latch decides
+  0.1 mV in 0.55 ns at tt (latch_decide, 0.95 V input common mode), against
+  0.25 ns planned.
+* DR3 and DR12. The bank at tt leaves fine-window errors of up to 0.83 LSB.
+  The largest are systematic, about +0.7 LSB at comparator 6 and -0.7 LSB at
+  comparator 10, the two comparators whose 16-unit group sits on RC or RF, so
+  the group-switch charge on the switched rails is the first suspect.
+* DR5. The calibration with -320, 0 and +320 mV held at the input is not run.
+* DR8 and DR17. The trim step is 1.76 mV at tt and 2.46 mV at ff_hot
+  (slice_gain), within the specification's 2.5 mV but over the plan's 2.2 mV at
+  ff_hot. The sign bit was made one unit heavier for a monotonic step at tt; at
+  ff_hot the step from -1 to 0 is still -0.35 mV.
+* DR10. The core has 1,866 devices and a conversion cycle costs several times
+  the planned 6.7 s of CPU (datasheet, section 6), so the whole-core ramp does
+  not fit CI.
+* DR11. The loop holds V_B 0.57 to 0.69 V above the replica threshold
+  (bias_op), but the overdrive before the boost is 0.17 V at ss_cold, below the
+  0.2 V aimed at.
+* DR14. G reaches 1.83 to 1.84 V at full-scale coarse input (mpa_gain). No
+  clamp is built yet.
+* DR15. The trim, decision and rail wiring of the generated core is checked by
+  tests that plant swapped trims, decisions and rails. The whole core has not
+  been run with mismatch in its slices.
+* DR16. The switched VZ divider (about 250 ohm, 1.3 mA from VREF while ZERO is
+  high) moves by 8 to 10 mV under the 0.15 mA of calibration (bias_op),
+  against about 5 mV in the error budget.

@@ -29,7 +29,17 @@ offsets through a signed 5-bit load-capacitor trim in each latch.
 
 ## Results
 
-RESULTS_TABLE
+The table gives the figures of the first cut. Every figure is from the
+schematic (no layout is drawn yet) and comes from `signoff run
+signoff/eucwin.toml` as `.ci/run` runs it on a clean clone (the CI run),
+unless the run column names another. The limits are the specification's.
+
+RESULTS_ROWS
+
+The whole-core ramp does not fit its time limit (about 186 cycles at about 35 s
+of CPU each), and at ss_cold the delay line of the clock generator places LAT
+after the falling clock edge, so no conversion is made there. Both are open
+items in `signoff/pending`, with the rest of what is not met or not built.
 
 ## Use
 

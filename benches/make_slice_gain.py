@@ -101,6 +101,8 @@ def deck():
               "print trim_high_mv",
               "print half_step_mv",
               "print monotonic",
+              "* batch mode would run the .tran card again after this block",
+              "quit",
               ".endc",
               ".end"]
     return "\n".join(line for line in lines) + "\n"

@@ -48,10 +48,12 @@ Set-up and the ADC at the typical corner:
     make cosim && make sim CORNER=tt RANGE=0
 
 `make sim` runs the whole ADC on transistors with the calibration controller
-acting, then a ramp across the window that RANGE selects (0 fine, 1 coarse),
-at CORNER (tt, ss_cold or ff_hot). `make cal SEED=n` runs the bank of fifteen
-slices under the mismatch of sample n and gives the trims and the thresholds
-before and after calibration.
+acting, then a ramp of 0.125 LSB a sample across the window that RANGE selects
+(0 fine, 1 coarse), at CORNER (tt, ss_cold or ff_hot). It takes about two
+hours of CPU. `make cal SEED=n` runs the bank of fifteen slices under two
+mismatch draws from seed n and prints, for each comparator, its offset before
+calibration, its trim and its threshold errors after calibration in both
+windows.
 
 The tests of the measurement code:
 

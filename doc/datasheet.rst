@@ -138,7 +138,43 @@ encoder (178 against 150) and the clock generator (90 against 70).
 5. Characteristics
 ==================
 
-RESULTS_TABLE
+The figures below are from the schematic, from the CI run of commit ffec863
+unless named otherwise; the limits are the specification's. The bank figures
+list the three mismatch samples of each corner.
+
+================================= ============ ============== ============ ============
+Figure                            Limit        tt             ff_hot       ss_cold
+================================= ============ ============== ============ ============
+parametric gain (V/V)             >= 1.8       2.40           2.23         no decision
+largest trim step (mV)            <= 2.5       1.76           2.46         no decision
+trim range (mV)                                -26.0 / +26.7  -32.0 /      no decision
+                                                              +34.5
+half step (mV)                                 1.05           1.41         no decision
+fine threshold error (LSB)        <= 0.4       0.76, 0.83,    1.02, 0.76   no run ended
+                                               0.76
+coarse threshold error (LSB)      <= 0.3       0.22, 0.27,    0.32, 0.32   no run ended
+                                               0.34
+offset sigma before trim (mV)     <= 4         8.3, 6.7, 6.2  8.9, 9.2     no run ended
+                                  (stretch)
+sine, worst code error (LSB)      <= 1         1
+aperture delay, sine run (ps)                  -400
+calibration cycles                <= 100       48
+power, fine window (mW)           <= 4.6       2.43
+================================= ============ ============== ============ ============
+
+The gain, trim and range come from slice_gain, the threshold errors and offsets
+from bank, and the sine figures, calibration cycles and power from adc_sine,
+which also measures them because the whole-core ramp (adc_ramp) is stopped at
+its time limit before it ends. At ss_cold the clock generator makes no LAT
+pulse, so no slice decides, and the ss_cold bank runs stop with 'timestep too
+small' on a boost line. The first ff_hot bank sample did not end within its
+time limit.
+
+The codes of a whole-core run are compared with the ideal quantiser of the
+differential pin voltage at the sampling instant. The arrays follow the pins
+through their switches with a lag, so the sampling instant is the TRKG edge
+plus one delay fitted to the whole run within ±1 ns (-400 ps in the sine run,
+where the worst error at the TRKG edge itself is 2 LSB).
 
 6. Simulation
 =============
@@ -154,19 +190,21 @@ method stopped with 'timestep too small'. The varactors use the NQS model
 subcircuits compute when as, ad, ps and pd are left at zero, and estimated wire
 loads as cparasitic elements.
 
-The cost of a whole-core run is given below, from a 26 ns run of the core with
-DC inputs at tt outside CI (6.5 clock periods after the operating point).
+The cost of a whole-core run is given below. The first figures come from the
+adc_sine run of the CI run (71.5 clock periods with the controller acting,
+18,329 time points, about 2,300 s of CPU), the others from a 26 ns run of the
+core with DC inputs at tt outside CI (6.5 clock periods).
 
-=================================== ============ ==========
-Quantity                            Measured     Plan
-=================================== ============ ==========
-PSP devices in eucwin_core          1,866        1,750
-circuit equations                   8,633
-accepted time points per cycle      248          80
-rejected time points per cycle      95
-Newton iterations per cycle         1,270        360
-CPU per cycle (s)                   CPU_PER_CYCLE 6.7
-=================================== ============ ==========
+=================================== ============ ========== ===============
+Quantity                            Measured     Plan       Run
+=================================== ============ ========== ===============
+PSP devices in eucwin_core          1,866        1,750      netlist
+circuit equations                   8,633                   core DC run
+time points per cycle               256          80         adc_sine
+CPU per cycle (s)                   32           6.7        adc_sine
+rejected time points per cycle      95                      core DC run
+Newton iterations per cycle         1,270        360        core DC run
+=================================== ============ ========== ===============
 
 A run with three slices in place of fifteen needed the same number of time
 points, so the shared drivers (clock generator and bootstraps) set the time

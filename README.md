@@ -31,10 +31,29 @@ offsets through a signed 5-bit load-capacitor trim in each latch.
 
 The table gives the figures of the first cut. Every figure is from the
 schematic (no layout is drawn yet) and comes from `signoff run
-signoff/eucwin.toml` as `.ci/run` runs it on a clean clone (the CI run),
+signoff/eucwin.toml` as `.ci/run` runs it on a clean clone (the CI run, made on
+commit ffec863; the commits after it change documents, bench control blocks and
+the structure of generators, not circuits),
 unless the run column names another. The limits are the specification's.
 
-RESULTS_ROWS
+| Figure | Limit | tt | ff_hot | ss_cold | Source and run |
+|---|---|---|---|---|---|
+| Parametric gain (V/V) | at least 1.8 | 2.40 | 2.23 | no decision | schematic, slice_gain, CI run |
+| Largest trim step (mV) | at most 2.5 | 1.76 | 2.46 | no decision | schematic, slice_gain, CI run |
+| Trim range (mV) | | -26.0 to +26.7 | -32.0 to +34.5 | | schematic, slice_gain, CI run |
+| Worst threshold error, fine (LSB) | at most 0.4 | 0.76, 0.83, 0.76 | 1.02, 0.76 (samples 2, 3) | no run completed | schematic, bank, three mismatch samples, CI run |
+| Worst threshold error, coarse (LSB) | at most 0.3 | 0.22, 0.27, 0.34 | 0.32, 0.32 (samples 2, 3) | no run completed | schematic, bank, CI run |
+| Offset sigma before trim (mV) | at most 4 (stretch) | 8.3, 6.7, 6.2 | 8.9, 9.2 (samples 2, 3) | | schematic, bank, CI run |
+| Near-Nyquist sine, worst code error (LSB) | at most 1 | 1 | | | schematic, adc_sine, CI run |
+| Aperture delay of the sine run (ps) | | -400 | | | schematic, adc_sine, CI run |
+| Calibration cycles | at most 100 | 48 | | | schematic, adc_sine, CI run (adc_ramp does not finish) |
+| Power, fine window, 250 MS/s (mW) | at most 4.6 | 2.43 | | | schematic, adc_sine, CI run (adc_ramp does not finish) |
+| Ramp: missing codes, bubbles, code error | 0, 0, 1 | not measured | not measured | not measured | adc_ramp stops at its time limit |
+| Varactor-stage gain (V/V) | | 2.48 | 2.46 | 2.38 | schematic, mpa_gain block bench with its own timing |
+
+At ss_cold the clock generator makes no LAT pulse, so the slice makes no
+decision; the ss_cold bank runs stop with 'timestep too small' on a boost
+line.
 
 The whole-core ramp does not fit its time limit (about 186 cycles at about 35 s
 of CPU each), and at ss_cold the delay line of the clock generator places LAT

@@ -55,7 +55,7 @@ At ss_cold the clock generator makes no LAT pulse, so the slice makes no
 decision; the ss_cold bank runs stop with 'timestep too small' on a boost
 line.
 
-The whole-core ramp does not fit its time limit (about 186 cycles at about 35 s
+The whole-core ramp does not fit its time limit (about 186 cycles at about 32 s
 of CPU each), and at ss_cold the delay line of the clock generator places LAT
 after the falling clock edge, so no conversion is made there. Both are open
 items in `signoff/pending`, with the rest of what is not met or not built.

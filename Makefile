@@ -70,7 +70,9 @@ signoff: cosim
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
+# pytest and numpy are all that the tests import beyond the standard library
 test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -13,9 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from eucwin import measure  # noqa: E402
 from eucwin.sampling import fit_delay  # noqa: E402
 
-# The SR latches hold a conversion's decisions until the next one, and the
+# The SR latches hold a conversion's decisions until the latch phase of the
+# next one, so they are read just before the next sampling edge. The
 # register takes its code at the next rising clock edge.
-READ_DECISIONS = 3.5e-9
+READ_BEFORE_NEXT = 50e-12
 READ_CODE = 5.0e-9
 RAMP_STEP_LSB = 0.125
 WINDOWS = {0: "fine", 1: "coarse"}
@@ -46,12 +47,14 @@ def main():
 
     # sampling instants: TRKG falls from the first sample on
     edges = falling_edges(record.time, record["v(xcore.trkg)"], vdd / 2)
-    edges = edges[edges >= start - tck / 4][:count]
-    if len(edges) < count:
-        raise measure.MeasureError(f"{len(edges)} sampling edges after {start:g} s, {count} expected")
+    edges = edges[edges >= start - tck / 4][:count + 1]
+    if len(edges) < count + 1:
+        raise measure.MeasureError(f"{len(edges)} sampling edges after {start:g} s, {count + 1} expected")
+    following, edges = edges[1:], edges[:-1]
     bits = np.array([record.at(f"v(d{bit})", edges + READ_CODE) > vdd / 2 for bit in range(4)])
     codes = (bits * (1 << np.arange(4))[:, None]).sum(axis=0)
-    words = np.array([record.at(f"v(cmp{k})", edges + READ_DECISIONS) > vdd / 2 for k in range(15)]).T.astype(int)
+    words = np.array([record.at(f"v(cmp{k})", following - READ_BEFORE_NEXT) > vdd / 2
+                      for k in range(15)]).T.astype(int)
 
     def pins(times):
         return record.at("v(inpc)", times) - record.at("v(innc)", times)
@@ -68,6 +71,23 @@ def main():
         print(f"missing_codes = {len(measure.missing_codes(codes))}")
         widths = np.bincount(codes, minlength=16)[1:15] * RAMP_STEP_LSB
         print(f"ramp_dnl_max_lsb = {float(np.max(np.abs(widths - 1.0))):.4f}")
+        # Thresholds from the codes' first transitions; a code never reached leaves
+        # them unplaced, which the missing-code figure already reports.
+        try:
+            found = measure.threshold_errors(measure.ramp_thresholds(inputs, codes), window)
+        except measure.MeasureError as error:
+            print(f"ramp thresholds not placed: {error}")
+        else:
+            for k, error in enumerate(found, start=1):
+                print(f"ramp_threshold_{k}_lsb = {error:+.4f}")
+            print(f"ramp_threshold_error_lsb = {float(np.max(np.abs(found))):.4f}")
+
+    # simulator cost of the whole run, per conversion cycle
+    cost = measure.simulation_cost(folder / "run.log", record.time[-1] / tck)
+    print(f"cpu_s_per_cycle = {cost['cpu_s']:.2f}")
+    print(f"accepted_points_per_cycle = {cost['accepted']:.1f}")
+    print(f"rejected_points_per_cycle = {cost['rejected']:.1f}")
+    print(f"newton_iterations_per_cycle = {cost['iterations']:.0f}")
     with open(folder / "codes.txt", "w") as table:
         table.write("time_s input_v code ideal word\n")
         for when, value, code, ideal, word in zip(edges, inputs, codes, codes - errors, words):

@@ -30,6 +30,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
+rusage all
 wrdata adc.txt v(inpc) v(innc) v(xcore.trkg) v(done) v(d0) v(d1) v(d2) v(d3) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7) v(cmp8) v(cmp9) v(cmp10) v(cmp11) v(cmp12) v(cmp13) v(cmp14)
 * batch mode would run the .tran card again after this block
 quit

@@ -26,7 +26,9 @@ from eucwin.session import Session, SimulationError  # noqa: E402
 
 SLICES = 15
 PERIOD = 4e-9
-FIRST_READ = 12.35e-9
+FIRST_EDGE = 10e-9
+IN_CONVERSION = 0.3e-9
+CONVERSION_LIMIT = 3.9e-9
 SOURCE_OHMS = 1500
 CAL_CYCLES = 56
 OFFSET_SPAN = 0.05
@@ -50,19 +52,27 @@ def deck(header, netlist, vdd):
         lines += [f"BTB{j}_{bit} tb{j}_{bit} 0 V={vdd}-v(trim{5 * j + bit})*v(sel)/{vdd}" for bit in range(5)]
         lines += [f"BHB{j} hb{j} 0 V={vdd}-v(halfc)*v(sel)/{vdd}"]
     lines += ["", *minicore.drivers(zero="zerox"), *minicore.slices(range(1, SLICES + 1), None),
-              f".tran 100p {FIRST_READ + 400 * PERIOD:.4g}", ".end"]
+              f".tran 100p {FIRST_EDGE + 400 * PERIOD:.4g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
 class Bank:
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
-        self.next_read = FIRST_READ
+        self.next_edge = FIRST_EDGE
+        self.late = 0
+        self.off_rail = 0
 
     def cycle(self):
-        """Run to just after the latch resets, once the conversion of this cycle has decided."""
-        self.session.advance(self.next_read)
-        self.next_read += PERIOD
+        """Run into the conversion after the next rising edge, then on until TRKG rises
+        and the decisions are held. A conversion still running near the next edge
+        counts as late."""
+        edge = self.next_edge
+        self.session.advance(edge + IN_CONVERSION)
+        ended = self.session.advance_until("v(trkg)", self.vdd / 2, edge + CONVERSION_LIMIT)
+        if ended >= edge + CONVERSION_LIMIT - 1e-12:
+            self.late += 1
+        self.next_edge += PERIOD
 
     def apply(self, levels):
         for j, level in enumerate(levels):
@@ -73,7 +83,9 @@ class Bank:
         """Each slice's decision on the given differential inputs, one cycle later."""
         self.apply(levels)
         self.cycle()
-        return np.array([self.session.last(f"cmp{j}") > self.vdd / 2 for j in range(SLICES)])
+        held = np.array([self.session.last(f"cmp{j}") for j in range(SLICES)])
+        self.off_rail += int(np.count_nonzero((held > 0.1 * self.vdd) & (held < 0.9 * self.vdd)))
+        return held > self.vdd / 2
 
 
 def main():
@@ -94,7 +106,7 @@ def main():
     bank.apply(np.zeros(SLICES))
     session.alter("vsel", vdd)
     session.alter("vrst", vdd)
-    released = bank.next_read - PERIOD
+    released = bank.next_edge - PERIOD
     done_at = None
     for count in range(CAL_CYCLES):
         bank.cycle()
@@ -128,6 +140,8 @@ def main():
     print(f"offset_max_mv = {np.max(np.abs(offsets)) * 1e3:.4f}")
     print(f"trim_spread = {max(trim_values) - min(trim_values)}")
     print(f"unbracketed_thresholds = {unbracketed}")
+    print(f"late_conversions = {bank.late}")
+    print(f"decisions_off_rail = {bank.off_rail}")
 
 
 if __name__ == "__main__":

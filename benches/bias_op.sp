@@ -4,7 +4,8 @@ eucwin bias operating point: VB against the varactor threshold, VZ, current
 * ==============================================================================
 
 * ---------------------------------------------------------------- supplies
-VSUP      vdd   0     {vdd}
+VSUP      vdds  0     {vdd}
+RSUP      vdds  vdd   1
 VREFS     vrefs 0     0.320
 RREF      vrefs vref  10
 CREF      vref  0     1n
@@ -23,6 +24,10 @@ VPD       pd    0     0.05
 XPROBE    pd    pg    0   0   sg13_lv_nmos w=3.5u l=1u ng=2
 
 .control
+* A failed operating point must stop the run, so the transient fallback is
+* switched off.
+optran 1 1 1 0 1u 0
+
 * operating point with ZERO low, then high
 op
 let vzh = v(vdd)

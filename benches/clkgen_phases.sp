@@ -1,4 +1,4 @@
-clkgen_phases: eucwin_clkgen edge times, widths and supply power
+clkgen_phases: eucwin_clkgen self-timed edges, widths and supply power
 * ==============================================================================
 * clkgen_phases.sp  Clock generator phases against the CLK rising edge
 * ==============================================================================
@@ -6,105 +6,112 @@ clkgen_phases: eucwin_clkgen edge times, widths and supply power
 * ------------------------------------------------------------------ supply
 Vdd  VDD 0 {vdd}
 Vss  VSS 0 0
+Vvb  VBS 0 {0.75*vdd}
+Rvb  VBS VB 20
+Cvb  VB  0 100p
 
 * ------------------------------------------------------------------ stimuli
-* 250 MHz clock rising at 0, 4, 8 and 12 ns. SHORT_IN rises at 5 ns and
-* must reach TRKS only after the falling edge at 6 ns.
-Vclk   CLKS   0 PULSE(0 {vdd} -25p 50p 50p 1.95n 4n)
+* 250 MHz clock rising at 2, 6, 10 ns and so on. ZERO_IN and SHORT_IN are
+* high until 13 ns, so the cycle at 10 ns converts in calibration and the
+* one at 18 ns in conversion. The R0 rail sits at VZ while ZERO is high.
+Vclk   CLKS   0 PULSE(0 {vdd} 1.975n 50p 50p 1.95n 4n)
 Rclk   CLKS   CLK 50
-Vrange RANGES 0 {vdd}
+Vrange RANGES 0 0
 Rrange RANGES RANGE_IN 50
-Vzero  ZEROS  0 PWL(0 {vdd} 5n {vdd} 5.05n 0)
+Vzero  ZEROS  0 PWL(0 {vdd} 13n {vdd} 13.05n 0)
 Rzero  ZEROS  ZERO_IN 50
-Vshort SHORTS 0 PWL(0 0 5n 0 5.05n {vdd})
+Vshort SHORTS 0 PWL(0 {vdd} 13n {vdd} 13.05n 0)
 Rshort SHORTS SHORT_IN 50
+Vr0    R0S    0 PWL(0 0.14 16n 0.14 16.05n 0)
+Rr0    R0S    R0 10
+Vr1    R1S    0 PWL(0 0.14 16n 0.14 16.05n 0.32)
+Rr1    R1S    R1 10
+Vin    INS    0 0.6
+Rin    INS    IN 100
 
 * ------------------------------------------------------------------ generator
-Xdut CLK RANGE_IN ZERO_IN SHORT_IN TRKG TRKI TRKC TRKS REF BST LAT OUT RANGE ZERO
-+ VDD VSS eucwin_clkgen
+Xdut CLK RANGE_IN ZERO_IN SHORT_IN RELS VB TRKG TRKI TRKC TRKS REF BST LAT OUT
++ RANGE ZERO VDD VSS eucwin_clkgen
 
 * ------------------------------------------------------------------ loads
+* The bootstraps of V_B, one input, R0 and R1 are real; RELS is R0's gate.
+Xbvb   TRKG  VB    GSW   VDD VSS eucwin_boot
+Xbin   TRKI  IN    GIN   VDD VSS eucwin_boot
+Xbr0   REF   R0    RELS  VDD VSS eucwin_boot
+Xbr1   REF   R1    GR1   VDD VSS eucwin_boot
 Xltrkg TRKG  VSS cparasitic c=40f
-Xltrki TRKI  VSS cparasitic c=20f
-Xltrkc TRKC  VSS cparasitic c=20f
-Xltrks TRKS  VSS cparasitic c=20f
-Xlref  REF   VSS cparasitic c=20f
-Xlbst  BST   VSS cparasitic c=30f
+Xltrki TRKI  VSS cparasitic c=60f
+Xltrkc TRKC  VSS cparasitic c=40f
+Xltrks TRKS  VSS cparasitic c=40f
+Xlref  REF   VSS cparasitic c=30f
+Xlbst  BST   VSS cparasitic c=75f
 Xllat  LAT   VSS cparasitic c=250f
 Xlout  OUT   VSS cparasitic c=20f
 Xlrng  RANGE VSS cparasitic c=20f
 Xlzero ZERO  VSS cparasitic c=20f
+Xlgsw  GSW   VSS cparasitic c=60f
+Xlgin  GIN   VSS cparasitic c=40f
+Xlrels RELS  VSS cparasitic c=80f
+Xlgr1  GR1   VSS cparasitic c=80f
 
 * ------------------------------------------------------------------ figures
-* Edges are taken in the cycle that starts at 8 ns, at VDD/2, in ns after
-* the CLK rising edge. The track width is the time both TRKG and TRKI are
-* high, from the later rise of TRKI to the fall of TRKG one period on.
-* Power is the supply average over that cycle.
+* Edges at VDD/2 in ns after the CLK rising edge, in the calibration cycle
+* at 10 ns (names ending in _zero) and the conversion cycle at 18 ns. The
+* conversion ends when TRKG rises. Track is the time both TRKG and TRKI are
+* high, from the rise of TRKI to the fall of TRKG one period on.
 .control
-tran 2p 12.5n
+tran 20p 26.5n
 let supply = v(vdd)[0]
 let half   = supply/2
-meas tran trkg_fall_ns  when v(trkg)=$&half fall=1 td=8n
-meas tran trkg_rise_ns  when v(trkg)=$&half rise=1 td=8n
-meas tran trki_fall_ns  when v(trki)=$&half fall=1 td=8n
-meas tran trki_rise_ns  when v(trki)=$&half rise=1 td=8n
-meas tran trks_rise_ns  when v(trks)=$&half rise=1 td=8n
-meas tran ref_rise_ns   when v(ref)=$&half rise=1 td=8n
-meas tran ref_fall_ns   when v(ref)=$&half fall=1 td=8n
-meas tran bst_rise_ns   when v(bst)=$&half rise=1 td=8n
-meas tran bst_fall_ns   when v(bst)=$&half fall=1 td=8n
-meas tran lat_rise_ns   when v(lat)=$&half rise=1 td=8n
-meas tran lat_fall_ns   when v(lat)=$&half fall=1 td=8n
-meas tran out_rise_ns   when v(out)=$&half rise=1 td=8n
-meas tran trkc_max      max v(trkc) from=8n to=12n
-meas tran trks_prev_max max v(trks) from=0n to=6n
-meas tran zero_at_5n5   find v(zero) at=5.5n
-meas tran zero_at_7n    find v(zero) at=7n
-meas tran range_level   find v(range) at=12n
-meas tran supply_current avg i(vdd) from=8n to=12n
-let trkg_fall = 1e9*trkg_fall_ns - 8
-let trkg_rise = 1e9*trkg_rise_ns - 8
-let trki_fall = 1e9*trki_fall_ns - 8
-let trki_rise = 1e9*trki_rise_ns - 8
-let trks_rise = 1e9*trks_rise_ns - 8
-let ref_rise  = 1e9*ref_rise_ns - 8
-let ref_fall  = 1e9*ref_fall_ns - 8
-let bst_rise  = 1e9*bst_rise_ns - 8
-let bst_fall  = 1e9*bst_fall_ns - 8
-let lat_rise  = 1e9*lat_rise_ns - 8
-let lat_fall  = 1e9*lat_fall_ns - 8
-let out_rise  = 1e9*out_rise_ns - 8
-let trk_width = 4 + trkg_fall - trki_rise
-let ref_width = ref_fall - ref_rise
-let trki_to_ref = ref_rise - trki_fall
-let ref_to_bst = bst_rise - ref_fall
-let bst_to_lat = lat_rise - bst_rise
-let lat_width = lat_fall - lat_rise
+let hi     = 0.9*supply
+let lo     = 0.1*supply
+let start  = 10n
+set suffix = "_zero"
+let pass   = 0
+while pass < 2
+  let tnext = start + 4n
+  meas tran t_trkg_fall when v(trkg)=$&half fall=1 td=$&start
+  meas tran t_trki_fall when v(trki)=$&half fall=1 td=$&start
+  meas tran t_ref_rise  when v(ref)=$&half  rise=1 td=$&start
+  meas tran t_ref_fall  when v(ref)=$&half  fall=1 td=$&start
+  meas tran t_rels_low  when v(rels)=$&lo   fall=1 td=$&start
+  meas tran t_bst_rise  when v(bst)=$&half  rise=1 td=$&start
+  meas tran t_lat_rise  when v(lat)=$&half  rise=1 td=$&start
+  meas tran t_trkg_rise when v(trkg)=$&half rise=1 td=$&start
+  meas tran t_lat_fall  when v(lat)=$&half  fall=1 td=$&t_lat_rise
+  meas tran t_bst_fall  when v(bst)=$&half  fall=1 td=$&t_bst_rise
+  meas tran t_trki_rise when v(trki)=$&half rise=1 td=$&t_trkg_rise
+  meas tran t_next_fall when v(trkg)=$&half fall=1 td=$&tnext
+  meas tran t_out_rise  when v(out)=$&half  rise=1 td=$&start
+  let trkg_fall = 1e9*(t_trkg_fall - start)
+  let ref_rise  = 1e9*(t_ref_rise - start)
+  let ref_width = 1e9*(t_ref_fall - t_ref_rise)
+  let rels_low  = 1e9*(t_rels_low - start)
+  let bst_rise  = 1e9*(t_bst_rise - start)
+  let lat_rise  = 1e9*(t_lat_rise - start)
+  let conv      = 1e9*(t_trkg_rise - start)
+  let lat_reset = 1e9*(t_trkg_rise - t_lat_rise)
+  let lat_width = 1e9*(t_lat_fall - t_lat_rise)
+  let track     = 1e9*(t_next_fall - t_trki_rise)
+  let out_rise  = 1e9*(t_out_rise - start)
+  echo "trkg_fall_ns$suffix = $&trkg_fall"
+  echo "ref_rise_ns$suffix = $&ref_rise"
+  echo "ref_width_ns$suffix = $&ref_width"
+  echo "rels_low_ns$suffix = $&rels_low"
+  echo "bst_rise_ns$suffix = $&bst_rise"
+  echo "lat_rise_ns$suffix = $&lat_rise"
+  echo "lat_width_ns$suffix = $&lat_width"
+  echo "lat_to_reset_ns$suffix = $&lat_reset"
+  echo "conversion_ns$suffix = $&conv"
+  echo "track_ns$suffix = $&track"
+  echo "out_rise_ns$suffix = $&out_rise"
+  let start = 18n
+  set suffix = ""
+  let pass = pass + 1
+end
+meas tran supply_current avg i(vdd) from=18n to=22n
 let power_mw = -1000*supply*supply_current
-let trkc_idle = trkc_max
-let zero_before_edge = zero_at_5n5
-let zero_after_edge = zero_at_7n
-echo "trkg_fall_at_ns = $&trkg_fall"
-echo "trkg_rise_at_ns = $&trkg_rise"
-echo "trki_fall_at_ns = $&trki_fall"
-echo "trki_rise_at_ns = $&trki_rise"
-echo "trks_rise_at_ns = $&trks_rise"
-echo "ref_rise_at_ns = $&ref_rise"
-echo "ref_fall_at_ns = $&ref_fall"
-echo "bst_rise_at_ns = $&bst_rise"
-echo "bst_fall_at_ns = $&bst_fall"
-echo "lat_rise_at_ns = $&lat_rise"
-echo "lat_fall_at_ns = $&lat_fall"
-echo "out_rise_at_ns = $&out_rise"
-echo "trk_width_ns = $&trk_width"
-echo "ref_width_ns = $&ref_width"
-echo "trki_fall_to_ref_rise_ns = $&trki_to_ref"
-echo "ref_fall_to_bst_rise_ns = $&ref_to_bst"
-echo "bst_to_lat_ns = $&bst_to_lat"
-echo "lat_width_ns = $&lat_width"
-echo "trkc_high_with_short_v = $&trkc_idle"
-echo "zero_before_falling_edge_v = $&zero_before_edge"
-echo "zero_after_falling_edge_v = $&zero_after_edge"
 echo "power_mw = $&power_mw"
+rusage all
 .endc
 .end

@@ -11,7 +11,9 @@ STEP_INPUT = 0.005
 TRIM_CODES = (-16, -9, -8, -1, 0, 1, 7, 8, 15)
 SEARCH_STEPS = 10
 SEARCH_SPAN = 0.045
-FIRST_READ = 12.35e-9
+FIRST_EDGE = 10e-9
+IN_CONVERSION = 0.3e-9
+CONVERSION_LIMIT = 3.9e-9
 PERIOD = 4e-9
 
 
@@ -39,25 +41,46 @@ def deck():
     lines += minicore.slices([8] * count, [f"tr{j}_" for j in range(count)])
 
     lines += ["* ---------------------------------------------------------------- analysis",
-              f".tran 100p {FIRST_READ + SEARCH_STEPS * PERIOD + 0.1e-9:.4g}",
+              "* Each step runs into the conversion after a rising edge, then on until TRKG",
+              "* rises, which ends the conversion. The decisions are read there, checked",
+              "* against the rails, and the inputs move for the next sample.",
+              f".tran 100p {FIRST_EDGE + (SEARCH_STEPS + 1) * PERIOD:.4g}",
               "",
               ".control",
               f"let lo = vector({len(searched)})*0 - {SEARCH_SPAN}",
               f"let hi = vector({len(searched)})*0 + {SEARCH_SPAN}",
               "let step = 0",
-              f"let tread = {FIRST_READ}",
+              "let off_rail = 0",
+              "let late = 0",
               f"while step < {SEARCH_STEPS + 1}",
-              "  stop when time = $&tread",
+              f"  let tin = {FIRST_EDGE + IN_CONVERSION} + step*{PERIOD}",
+              "  stop when time = $&tin",
               "  if step = 0",
               "    run",
+              "    let supply = v(vddc)",
+              "    let half = 0.5*supply[length(supply)-1]",
               "  else",
               "    resume",
+              "  end",
+              "  delete all",
+              f"  let tlimit = {FIRST_EDGE + CONVERSION_LIMIT} + step*{PERIOD}",
+              "  stop when v(trkg) > $&half",
+              "  stop when time = $&tlimit",
+              "  resume",
+              "  delete all",
+              "  let now = time[length(time)-1]",
+              "  if now >= tlimit",
+              "    let late = late + 1",
               "  end",
               "  if step > 0"]
     for index in range(len(searched)):
         j = index + 2
         lines += [f"    let decision = v(cmp{j})",
-                  f"    if decision[length(decision)-1] > 0.5",
+                  "    let level = decision[length(decision)-1]",
+                  "    if (level > 0.2*half) & (level < 1.8*half)",
+                  "      let off_rail = off_rail + 1",
+                  "    end",
+                  "    if level > half",
                   f"      let hi[{index}] = mid[{index}]",
                   "    else",
                   f"      let lo[{index}] = mid[{index}]",
@@ -67,8 +90,7 @@ def deck():
         j = index + 2
         lines += [f"  let side = 0.6 + mid[{index}]/2", f"  alter vip{j} dc = $&side",
                   f"  let side = 0.6 - mid[{index}]/2", f"  alter vin{j} dc = $&side"]
-    lines += [f"  let tread = tread + {PERIOD}",
-              "  let step = step + 1",
+    lines += ["  let step = step + 1",
               "end",
               "resume",
               "* gain at the third latch edge",
@@ -80,7 +102,12 @@ def deck():
               f"let gain = ((gn_above-gp_above)-(gn_below-gp_below))/{2 * STEP_INPUT}",
               "meas tran g_cm_latch find v(xs0.gn) at=t_latch",
               "meas tran g_max max v(xs0.gn) from=0 to=t_latch",
-              "print gain"]
+              "meas tran t_reset when v(trkg)=$&half rise=1 td=$&t_latch",
+              "let lat_to_reset_ns = (t_reset - t_latch)*1e9",
+              "print gain",
+              "print lat_to_reset_ns",
+              "print off_rail",
+              "print late"]
     names = {(code, half): f"th_{'m' if code < 0 else 'p'}{abs(code)}{'_half' if half else ''}" for code, half in searched}
     for index, key in enumerate(searched):
         lines += [f"let {names[key]} = (lo[{index}]+hi[{index}])*500"]

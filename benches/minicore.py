@@ -33,7 +33,7 @@ def drivers(rangebit="rangec", zero="zeroc", short="shortc"):
                   f"XI{name}1P {name.lower()}b {pin} vddc vddc sg13_lv_pmos w={wp}u l=0.13u",
                   f"XI{name}2N {name.lower()}i {name.lower()}b 0 0 sg13_lv_nmos w={4 * wn if name == 'CK' else wn}u l=0.13u",
                   f"XI{name}2P {name.lower()}i {name.lower()}b vddc vddc sg13_lv_pmos w={4 * wp if name == 'CK' else wp}u l=0.13u"]
-    lines += ["XCLK cki rgi zri shi trkg trki trkc trks ref bst lat out rangel zerol vddc 0 eucwin_clkgen",
+    lines += ["XCLK cki rgi zri shi s0 vb trkg trki trkc trks ref bst lat out rangel zerol vddc 0 eucwin_clkgen",
               "XBIAS vrefc zerol vb vz vddc 0 eucwin_bias",
               "XREF vrefc vz rangel zerol cm cm cm cm 0 0 0 0 r0 r1 rc rf vddc 0 eucwin_refnet",
               "XBVB trkg vb gsw vddc 0 eucwin_boot",

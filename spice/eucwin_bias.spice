@@ -4,38 +4,59 @@
 .subckt eucwin_bias VREF ZERO VB VZ VDD VSS
 
 * ---------------------------------------------------------------- replica pair
-* Both replicas have their gates on VB. XREF sits on VREF and is K = 4.2 times
-* wider, so equal currents hold V_B - V_T at 0.57 to 0.69 V over the corners
-* (square law: sqrt(K) (VREF + dV_T,body) / (sqrt(K) - 1)). L = 2 um keeps the
-* current near 20 uA; its threshold sits about 25 mV below the varactor's at
-* every corner, which K absorbs.
-XREP      D    VB   VSS  VSS sg13_lv_nmos w=0.5u  l=2u    ng=1
-XREF      E    VB   VREF VSS sg13_lv_nmos w=2.1u  l=2u    ng=1
+* Both replicas have their gates on SENSE. XREF sits on VREF and is K = 4.04
+* times wider, so equal currents hold V_B - V_T at 0.58 V (ss_cold) to 0.69 V
+* (ff_hot) in bias_op (square law: sqrt(K) (VREF + dV_T,body) / (sqrt(K) - 1)).
+* L = 2 um keeps the current near 20 uA; its threshold sits about 25 mV below
+* the varactor's at every corner, which K absorbs.
+XREP      D     SENSE VSS   VSS  sg13_lv_nmos w=0.5u  l=2u    ng=1
+XREF      E     SENSE VREF  VSS  sg13_lv_nmos w=2.02u l=2u    ng=1
 
-* mirror, wide so that XREP keeps 0.55 V of drain at ss_cold
-XMD       D    D    VDD  VDD sg13_lv_pmos w=40u   l=1u    ng=8
-XMO       E    D    VDD  VDD sg13_lv_pmos w=40u   l=1u    ng=8
+* bias_loop opens the loop across these 5.2 kohm for its loop gain
+XSENSE    VB    SENSE VSS        rppd         w=0.5u  l=10u
+
+* mirror, 20 um wide so that E, the second pole, sits near 38 MHz at tt
+XMD       D     D     VDD   VDD  sg13_lv_pmos w=20u   l=1u    ng=4
+XMO       E     D     VDD   VDD  sg13_lv_pmos w=20u   l=1u    ng=4
+
+* ---------------------------------------------------------------- gain stage
+* XLOAD copies 0.45 of the replica current into F at every load, so E stays
+* where XCS conducts that current. L = 3.5 um puts E at 0.75 V at ff_hot
+* (XREF saturated) and 0.89 V at ss_cold (XMO saturated).
+XCS       F     E     VSS   VSS  sg13_lv_nmos w=0.45u l=3.5u  ng=1
+XLOAD     F     D     VDD   VDD  sg13_lv_pmos w=9u    l=1u    ng=2
+
+* F, the pass gate, is the high-gain node. Above the zero XCOMPR sets its
+* impedance to 47 kohm. With about 8 pF (600 um2 of MOS gate) the zero sits
+* near 0.4 MHz, below the idle crossover (1.6 MHz at ss_cold), and the F pole
+* near 40 MHz. A larger XCOMPR shortens the dip at the onset of conversion
+* but costs phase margin at ss, -40 C and 1.32 V.
+XCOMPR    F     COMP  VSS        rppd         w=0.5u  l=90u
+XCOMPC    VSS   COMP  VSS   VSS  sg13_lv_nmos w=20u   l=6u    ng=4 m=5
 
 * ---------------------------------------------------------------- output stage
-* XCS stands on VREF, which holds E at 0.7 to 0.9 V and XREF out of triode.
-XCS       F    E    VREF VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XCL       F    F    VDD  VDD sg13_lv_pmos w=1u    l=0.5u  ng=1
-XPASS     VB   F    VDD  VDD sg13_lv_pmos w=40u   l=0.5u  ng=8
-XBLEED    VB   VSS  VSS  rhigh w=0.5u l=60u
+* 40 um at L = 0.13 um holds VB within 10 mV up to 0.54 mA at ss_cold, with
+* 0.12 V across it (bias_loop, load_capacity_ua).
+XPASS     VB    F     VDD   VDD  sg13_lv_pmos w=40u   l=0.13u ng=8
+
+* 13 uA at tt, which keeps the idle crossover above the zero
+XBLEED    VB    VSS   VSS        rhigh        w=0.5u  l=25u
 
 * ---------------------------------------------------------------- decoupling
-XDEC      VSS  VB   VSS  VSS sg13_lv_nmos w=100u  l=2u    ng=20 m=128
+* 360 pF (25,600 um2 of MOS gate) holds the per-cycle dip of 0.3 pC to
+* 0.9 mV and sets the dominant pole. Its gate leaks about 13 uA at ff_hot.
+XDEC      VSS   VB    VSS   VSS  sg13_lv_nmos w=100u  l=2u    ng=20 m=128
 
 * ---------------------------------------------------------------- start-up
 * Pulls F low until VB passes about 0.4 V, so the loop cannot rest at zero.
-XSUP      SU   VB   VDD  VDD sg13_lv_pmos w=0.15u l=4u    ng=1
-XSUN      SU   VB   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XSU       F    SU   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XSUP      SU    VB    VDD   VDD  sg13_lv_pmos w=0.15u l=4u    ng=1
+XSUN      SU    VB    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XSU       F     SU    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
 * ---------------------------------------------------------------- VZ divider
 * 28/64 of VREF, about 250 ohm, switched in while ZERO is high.
-XZT       VREF VZ   VSS  rsil w=2u l=37.6u
-XZB       VZ   ZB   VSS  rsil w=2u l=28.4u
-XZSW      ZB   ZERO VSS  VSS sg13_lv_nmos w=300u  l=0.13u ng=30
+XZT       VREF  VZ    VSS        rsil         w=2u    l=37.6u
+XZB       VZ    ZB    VSS        rsil         w=2u    l=28.4u
+XZSW      ZB    ZERO  VSS   VSS  sg13_lv_nmos w=300u  l=0.13u ng=30
 
 .ends eucwin_bias

@@ -5,8 +5,8 @@
 .subckt eucwin_boot EN SRC GATE VDD VSS
 
 * ------------------------------------------------------------------ enable
-Xinvp    ENB  EN   VDD  VDD  sg13_lv_pmos w=2u   l=0.13u
-Xinvn    ENB  EN   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
+Xinvp    ENB  EN   VDD  VDD  sg13_lv_pmos w=4u   l=0.13u ng=2
+Xinvn    ENB  EN   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u
 
 * ------------------------------------------------------------------ boot capacitor
 * PMOS capacitor, always inverted (gate on BOT, channel and well on TOP),

@@ -1,9 +1,9 @@
 * ==============================================================================
-* eucwin_clkgen.spice  Conversion phases from the sample clock
+* eucwin_clkgen.spice  Self-timed conversion phases from the sample clock
 * ==============================================================================
 
-.subckt eucwin_clkgen CLK RANGE_IN ZERO_IN SHORT_IN TRKG TRKI TRKC TRKS REF BST LAT
-+ OUT RANGE ZERO VDD VSS
+.subckt eucwin_clkgen CLK RANGE_IN ZERO_IN SHORT_IN RELS VB TRKG TRKI TRKC TRKS
++ REF BST LAT OUT RANGE ZERO VDD VSS
 
 * ------------------------------------------------------------------ clock input
 Xckbp    CKB   CLK   VDD VDD sg13_lv_pmos w=2u    l=0.13u
@@ -11,70 +11,145 @@ Xckbn    CKB   CLK   VSS VSS sg13_lv_nmos w=1u    l=0.13u
 Xckp     CK    CKB   VDD VDD sg13_lv_pmos w=2u    l=0.13u
 Xckn     CK    CKB   VSS VSS sg13_lv_nmos w=1u    l=0.13u
 
-* ------------------------------------------------------------------ track
-* TRKG falls one gate after CLK rises, TRKI two gates later
-Xtgp     TRKG  CLK   VDD VDD sg13_lv_pmos w=4u    l=0.13u ng=2
-Xtgn     TRKG  CLK   VSS VSS sg13_lv_nmos w=2u    l=0.13u
-Xti1p    TI1   TRKG  VDD VDD sg13_lv_pmos w=2u    l=0.13u
-Xti1n    TI1   TRKG  VSS VSS sg13_lv_nmos w=1u    l=0.13u
-Xti2p    TRKI  TI1   VDD VDD sg13_lv_pmos w=4u    l=0.13u ng=2
-Xti2n    TRKI  TI1   VSS VSS sg13_lv_nmos w=2u    l=0.13u
+* ------------------------------------------------------------------ start pulse
+* PB is low for three gate delays after the rising edge and sets CONV. It
+* is taken from the pin, which the core's input buffer drives, to start the
+* conversion two gates earlier.
+Xpd1p    PD1   CLK   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
+Xpd1n    PD1   CLK   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+Xpd2p    PD2   PD1   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
+Xpd2n    PD2   PD1   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+Xpd3p    PD3   PD2   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
+Xpd3n    PD3   PD2   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+Xpbp1    PB    CLK   VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xpbp2    PB    PD3   VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xpbn1    PB    CLK   PBM VSS sg13_lv_nmos w=2u    l=0.13u
+Xpbn2    PBM   PD3   VSS VSS sg13_lv_nmos w=2u    l=0.13u
+Xpp      P     PB    VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xpn      P     PB    VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
 
-* ------------------------------------------------------------------ delay line
-* Three RC stages set the REF width, the REF to BST gap and the BST to LAT time. Only the rising
-* CLK edge is delayed, the reset is fast. The delay still spreads about 2:1
-* from ff_hot to ss_cold, so the first stage is sized for REF at ff_hot.
-* The detectors have wide PMOS because a balanced inverter switches near
-* 0.3 V at ss_cold.
-Xr1p     SL1   CK    VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xr1n     SR1   CK    VSS VSS sg13_lv_nmos w=1u    l=0.13u
-Xr1r     SL1   SR1   VSS rppd w=0.5u l=40u
-Xr1c     SL1   VSS   cap_cmim w=4.5u l=4.5u
-Xa1p     TAPA  SL1   VDD VDD sg13_lv_pmos w=3u    l=0.13u
-Xa1n     TAPA  SL1   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-Xr2p     SL2   TAPA  VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xr2n     SR2   TAPA  VSS VSS sg13_lv_nmos w=1u    l=0.13u
-Xr2r     SL2   SR2   VSS rppd w=0.5u l=16u
-Xr2c     SL2   VSS   cap_cmim w=3u l=3u
-Xa2p     TAPC  SL2   VDD VDD sg13_lv_pmos w=3u    l=0.13u
-Xa2n     TAPC  SL2   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-* third stage: the rail bootstraps need about 0.25 ns to release their
-* gates after REF falls, and the boost must wait for the plates to float
-Xr3p     SL3   TAPC  VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xr3n     SR3   TAPC  VSS VSS sg13_lv_nmos w=1u    l=0.13u
-Xr3r     SL3   SR3   VSS rppd w=0.5u l=20u
-Xr3c     SL3   VSS   cap_cmim w=3u l=3u
-Xa3p     TAPD  SL3   VDD VDD sg13_lv_pmos w=3u    l=0.13u
-Xa3n     TAPD  SL3   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+* ------------------------------------------------------------------ conversion state
+* NAND set-reset latch: PB sets CONV, DONEB clears it. Its other node is
+* TRKG itself, which opens the G switches: that fall is the sampling instant.
+Xcvp1    CONV  PB    VDD VDD sg13_lv_pmos w=2u    l=0.13u
+Xcvp2    CONV  TRKG  VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xcvn1    CONV  PB    CVM VSS sg13_lv_nmos w=3u    l=0.13u ng=2
+Xcvn2    CVM   TRKG  VSS VSS sg13_lv_nmos w=3u    l=0.13u ng=2
+Xtgp1    TRKG  CONV  VDD VDD sg13_lv_pmos w=4u    l=0.13u ng=2
+Xtgp2    TRKG  DONEB VDD VDD sg13_lv_pmos w=4u    l=0.13u ng=2
+Xtgn1    TRKG  CONV  TGM VSS sg13_lv_nmos w=6u    l=0.13u ng=4
+Xtgn2    TGM   DONEB VSS VSS sg13_lv_nmos w=6u    l=0.13u ng=4
+
+* ------------------------------------------------------------------ track
+* TRKI opens the input switches two gates after TRKG
+Xti1p    TI1   TRKG  VDD VDD sg13_lv_pmos w=4u    l=0.13u ng=2
+Xti1n    TI1   TRKG  VSS VSS sg13_lv_nmos w=2u    l=0.13u
+Xti2p    TRKI  TI1   VDD VDD sg13_lv_pmos w=8u    l=0.13u ng=4
+Xti2n    TRKI  TI1   VSS VSS sg13_lv_nmos w=4u    l=0.13u ng=2
 
 * ------------------------------------------------------------------ reference
-* REF = not TRKI and not TAPA, so it cannot overlap TRKI
-Xrefp1   RFN   TRKI  VDD VDD sg13_lv_pmos w=4u    l=0.13u
-Xrefp2   REF   TAPA  RFN VDD sg13_lv_pmos w=4u    l=0.13u
-Xrefn1   REF   TRKI  VSS VSS sg13_lv_nmos w=1u    l=0.13u
-Xrefn2   REF   TAPA  VSS VSS sg13_lv_nmos w=1u    l=0.13u
+* A: both sets of sampling switches are open
+Xap1     AM    TRKI  VDD VDD sg13_lv_pmos w=2u    l=0.13u
+Xap2     A     TRKG  AM  VDD sg13_lv_pmos w=2u    l=0.13u
+Xan1     A     TRKI  VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
+Xan2     A     TRKG  VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
+Xabp     AB    A     VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xabn     AB    A     VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
+
+* REF timer. RT charges through 2.5 kohm of rppd while A is high, so the REF
+* width follows the resistor and capacitor corners, not the MOS ones. P
+* clears RT at every edge, so an edge that finds a conversion still running
+* starts the next one.
+Xrtp     RTR   AB    VDD VDD sg13_lv_pmos w=2u    l=0.13u
+Xrtr     RTR   RT    VSS rppd w=0.5u l=5u
+Xrtn     RT    AB    VSS VSS sg13_lv_nmos w=2u    l=0.13u
+Xrtk     RT    P     VSS VSS sg13_lv_nmos w=2u    l=0.13u
+Xrtc     RT    VSS   cap_cmim w=5u l=5u
+Xrdbp    RDB   RT    VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
+Xrdbn    RDB   RT    VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
+Xrdp     RD    RDB   VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xrdn     RD    RDB   VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
+
+* REF = not (TRKI or TRKG or RD), one gate after the input switches open
+Xrfp1    RFM1  TRKI  VDD  VDD sg13_lv_pmos w=12u  l=0.13u ng=6
+Xrfp2    RFM2  TRKG  RFM1 VDD sg13_lv_pmos w=12u  l=0.13u ng=6
+Xrfp3    REF   RD    RFM2 VDD sg13_lv_pmos w=12u  l=0.13u ng=6
+Xrfn1    REF   TRKI  VSS  VSS sg13_lv_nmos w=1u   l=0.13u
+Xrfn2    REF   TRKG  VSS  VSS sg13_lv_nmos w=1u   l=0.13u
+Xrfn3    REF   RD    VSS  VSS sg13_lv_nmos w=2u   l=0.13u
 
 * ------------------------------------------------------------------ boost
-* BST = CK and TAPC, one RC stage after REF falls, once the plates float
-Xbsp1    BSN   CK    VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xbsp2    BSN   TAPC  VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xbsn1    BSN   CK    BSM VSS sg13_lv_nmos w=1u    l=0.13u
-Xbsn2    BSM   TAPC  VSS VSS sg13_lv_nmos w=1u    l=0.13u
-Xbsip    BST   BSN   VDD VDD sg13_lv_pmos w=4u    l=0.13u
+* RELS is the gate of the R0 group switches, which swings between VSS and
+* at most VDD. The detector switches low, so SL rises only once those gates
+* are below about 0.35 V and every plate floats.
+Xslp     SL    RELS  VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xsln     SL    RELS  VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
+
+* BST = A and RD and SL
+Xbsp1    BSN   A     VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xbsp2    BSN   RD    VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xbsp3    BSN   SL    VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xbsn1    BSN   A     BSM1 VSS sg13_lv_nmos w=1.5u l=0.13u
+Xbsn2    BSM1  RD    BSM2 VSS sg13_lv_nmos w=1.5u l=0.13u
+Xbsn3    BSM2  SL    VSS VSS sg13_lv_nmos w=1.5u  l=0.13u
+Xbsip    BST   BSN   VDD VDD sg13_lv_pmos w=4u    l=0.13u ng=2
 Xbsin    BST   BSN   VSS VSS sg13_lv_nmos w=2u    l=0.13u
 
 * ------------------------------------------------------------------ latch
-* LAT = CK and TAPD
-Xltp1    LTN   CK    VDD VDD sg13_lv_pmos w=2u    l=0.13u
-Xltp2    LTN   TAPD  VDD VDD sg13_lv_pmos w=2u    l=0.13u
-Xltn1    LTN   CK    LTM VSS sg13_lv_nmos w=2u    l=0.13u
-Xltn2    LTM   TAPD  VSS VSS sg13_lv_nmos w=2u    l=0.13u
+* Replica of one slice's boost driver and varactor pair. LAT waits for its
+* line to pass about 0.8 VDD, when the varactor channels have emptied.
+Xbr1n    BR1   BST   VSS VSS sg13_lv_nmos w=1u    l=0.13u
+Xbr1p    BR1   BST   VDD VDD sg13_lv_pmos w=2u    l=0.13u ng=2
+Xbr2n    BRL   BR1   VSS VSS sg13_lv_nmos w=2u    l=0.13u ng=2
+Xbr2p    BRL   BR1   VDD VDD sg13_lv_pmos w=6u    l=0.13u ng=4
+Xbrv     BRL   VB    BRL VSS sg13_lv_nmos w=7u    l=1u    ng=4 rfmode=1
+Xbrw     BRL   VSS   cparasitic c=2f
+
+* LAT = CONV and BRL, with a detector that switches high
+Xltp1    LTN   CONV  VDD VDD sg13_lv_pmos w=3u    l=0.13u
+Xltp2    LTN   BRL   VDD VDD sg13_lv_pmos w=3u    l=0.13u
+Xltn1    LTN   CONV  LTM VSS sg13_lv_nmos w=3u    l=0.13u ng=2
+Xltn2    LTM   BRL   VSS VSS sg13_lv_nmos w=3u    l=0.13u ng=2
 Xltip    LAT   LTN   VDD VDD sg13_lv_pmos w=12u   l=0.13u ng=4
 Xltin    LAT   LTN   VSS VSS sg13_lv_nmos w=6u    l=0.13u ng=2
 
+* ------------------------------------------------------------------ completion
+* Replica comparator with the latch's core sizes, its inputs both on VB and
+* its input pair unequal by a quarter, so that it decides one way about as
+* fast as a large input. Its decision, plus the margin of the NOR and two
+* slow inverters, ends the conversion.
+Xrctl    RTL   LAT   VSS VSS sg13_lv_nmos w=4u    l=0.13u ng=2
+Xrcip    RDP   VB    RTL VSS sg13_lv_nmos w=2.5u  l=0.2u  ng=2
+Xrcin    RDN   VB    RTL VSS sg13_lv_nmos w=2u    l=0.2u  ng=2
+Xrcnp    ROP   RON   RDP VSS sg13_lv_nmos w=6u    l=0.2u  ng=2
+Xrcnn    RON   ROP   RDN VSS sg13_lv_nmos w=6u    l=0.2u  ng=2
+Xrcpp    ROP   RON   VDD VDD sg13_lv_pmos w=5u    l=0.13u ng=2
+Xrcpn    RON   ROP   VDD VDD sg13_lv_pmos w=5u    l=0.13u ng=2
+Xrcrp    ROP   LAT   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
+Xrcrn    RON   LAT   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
+Xrcrdp   RDP   LAT   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
+Xrcrdn   RDN   LAT   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
+Xrcwp    ROP   VSS   cparasitic c=4f
+Xrcwn    RON   VSS   cparasitic c=4f
+
+* decided: either side below about 0.45 V, under the level where OP and ON
+* meet while regenerating
+Xdsp1    DS    ROP   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
+Xdsp2    DS    RON   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
+Xdsn1    DS    ROP   DSM VSS sg13_lv_nmos w=1u    l=0.13u
+Xdsn2    DSM   RON   VSS VSS sg13_lv_nmos w=1u    l=0.13u
+
+* margin for a 0.1 mV decision in the slices
+Xmg1p    MG1   DS    VDD VDD sg13_lv_pmos w=0.3u  l=0.3u
+Xmg1n    MG1   DS    VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+Xmg2p    MG2   MG1   VDD VDD sg13_lv_pmos w=0.3u  l=0.3u
+Xmg2n    MG2   MG1   VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+Xmg3p    DONEB MG2   VDD VDD sg13_lv_pmos w=0.3u  l=0.3u
+Xmg3n    DONEB MG2   VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+
 * ------------------------------------------------------------------ output register clock
 * OUT rises with CLK: the decisions of the last conversion are still held
-* then, and the encoder has had the whole reset phase to settle.
+* then, and the encoder has had the whole track phase to settle.
 Xou1p    OU1   CK    VDD VDD sg13_lv_pmos w=1u    l=0.13u
 Xou1n    OU1   CK    VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
 Xou2p    OUT   OU1   VDD VDD sg13_lv_pmos w=2u    l=0.13u

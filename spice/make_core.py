@@ -82,7 +82,7 @@ def netlist():
     out += ["XWHALF HALFB VSS cparasitic c=30f", ""]
 
     out += ["* ---------------------------------------------------------------- timing and bias",
-            "XCLK CLKI RANGEI ZEROI SHORTI TRKG TRKI TRKC TRKS REF BST LAT OUT RANGEL ZEROL VDD VSS eucwin_clkgen",
+            "XCLK CLKI RANGEI ZEROI SHORTI S0 VB TRKG TRKI TRKC TRKS REF BST LAT OUT RANGEL ZEROL VDD VSS eucwin_clkgen",
             "XBIAS VREF ZEROL VB VZ VDD VSS eucwin_bias",
             "XREF VREF VZ RANGEL ZEROL INP INN BUSP BUSN GBPP GBPN GBNN GBNP R0 R1 RC RF VDD VSS eucwin_refnet",
             "",

@@ -58,3 +58,25 @@ except SimulationError as error:
     print('refused', error)
 """, tmp_path)
     assert "refused" in done.stdout, done.stdout + done.stderr
+
+
+def test_advance_until_crossing_and_limit(tmp_path):
+    done = run(f"""
+s = Session({str(tmp_path / 'log')!r})
+s.load({str(CASES / 'rc_step.sp')!r})
+half = s.advance_until('v(b)', 0.5, 5e-9)
+ninety = s.advance_until('v(b)', 0.9, 5e-9)
+never = s.advance_until('v(b)', 2.0, 8e-9)
+try:
+    s.advance_until('v(b)', 0.5, 9e-9)
+except SimulationError as error:
+    print('refused', error)
+print(half, ninety, never)
+""", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "refused" in done.stdout
+    half, ninety, never = map(float, done.stdout.split("\n")[-2].split())
+    # 1 - exp(-t/tau) crosses 0.5 at tau ln 2 and 0.9 at tau ln 10, within a step
+    assert abs(half - math.log(2) * 1e-9) < 20e-12
+    assert abs(ninety - math.log(10) * 1e-9) < 20e-12
+    assert abs(never - 8e-9) < 1e-15

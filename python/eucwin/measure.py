@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Iterable, Iterator, Sequence, Union
@@ -199,6 +200,29 @@ def worst_code_error(inputs, codes, window: Union[str, float]) -> int:
     return int(worst(code_errors(inputs, codes, window)))
 
 
+def ramp_thresholds(inputs, codes) -> np.ndarray:
+    """Thresholds of comparators 1..15 from a rising ramp, in volts.
+
+    Threshold k lies halfway between the last input before the code first
+    reaches k and the input where it does. A code that is reached at the
+    first sample or never cannot be placed.
+    """
+    values = _finite_array(inputs, "inputs")
+    array = _code_array(codes, CODES)
+    if values.shape != array.shape:
+        raise MeasureError(f"{values.size} inputs against {array.size} codes")
+    if np.any(np.diff(values) <= 0.0):
+        raise MeasureError("the ramp inputs must rise at every sample")
+    found = np.empty(COMPARATORS)
+    for k in range(1, COMPARATORS + 1):
+        reached = np.nonzero(array >= k)[0]
+        if reached.size == 0 or reached[0] == 0:
+            raise MeasureError(f"code {k} is {'never reached' if reached.size == 0 else 'reached at the first sample'}")
+        first = reached[0]
+        found[k - 1] = 0.5 * (values[first - 1] + values[first])
+    return found
+
+
 def _code_array(codes, levels: int) -> np.ndarray:
     array = np.asarray(codes)
     if array.ndim != 1 or array.size == 0:
@@ -315,6 +339,34 @@ def read_wrdata(path: Union[str, Path], names: Sequence[str] | None = None) -> W
     if len(set(vectors)) != len(vectors):
         raise MeasureError(f"{path}: repeated vector names {vectors}")
     return Waveforms(time=time, signals={name: values[:, i] for i, name in enumerate(vectors)})
+
+
+_COST = {
+    "cpu_s":     re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)"),
+    "iterations": re.compile(r"^Transient iterations = *([0-9]+)"),
+    "accepted":  re.compile(r"^Accepted timepoints = *([0-9]+)"),
+    "rejected":  re.compile(r"^Rejected timepoints = *([0-9]+)"),
+}
+
+
+def simulation_cost(log: Union[str, Path], cycles: float) -> dict[str, float]:
+    """CPU seconds, Newton iterations and accepted and rejected time points per
+    cycle, from the last 'rusage all' report in an ngspice log."""
+    if not math.isfinite(cycles) or cycles <= 0:
+        raise MeasureError(f"cycles must be a positive number, got {cycles!r}")
+    path = Path(log)
+    if not path.is_file():
+        raise MeasureError(f"no ngspice log {path}")
+    found: dict[str, float] = {}
+    for line in path.read_text(errors="replace").splitlines():
+        for key, pattern in _COST.items():
+            match = pattern.match(line.strip())
+            if match:
+                found[key] = float(match.group(1))
+    missing = sorted(set(_COST) - set(found))
+    if missing:
+        raise MeasureError(f"the log has no rusage figures for {', '.join(missing)}")
+    return {key: value / cycles for key, value in found.items()}
 
 
 def logic_levels(volts: Iterable[float], vdd: float, margin: float = 0.3) -> np.ndarray:

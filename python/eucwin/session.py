@@ -80,12 +80,29 @@ class Session:
 
     def advance(self, time):
         """Run the transient on to time (seconds) and stop there."""
+        self.command("delete all")
         self.command(f"stop when time = {time:.6e}")
         self.command("resume" if self.started else "run")
         self.started = True
         reached = self.last("time")
         if abs(reached - time) > 1e-12:
             raise SimulationError(f"the transient stopped at {reached:.6e} s, not at {time:.6e} s")
+
+    def advance_until(self, vector, level, limit):
+        """Run on until vector rises above level, or to limit (seconds) at the latest,
+        and return the time reached. The vector must be below level when called."""
+        if self.started and self.last(vector) > level:
+            raise SimulationError(f"{vector} is already above {level:g}")
+        self.command("delete all")
+        self.command(f"stop when {vector} > {level:.6g}")
+        self.command(f"stop when time = {limit:.6e}")
+        self.command("resume" if self.started else "run")
+        self.started = True
+        self.command("delete all")
+        reached = self.last("time")
+        if reached > limit + 1e-12:
+            raise SimulationError(f"the transient ran past {limit:.6e} s to {reached:.6e} s")
+        return reached
 
     def last(self, name):
         """The newest value of a vector of the running transient."""

@@ -81,7 +81,7 @@ while pass < 2
   meas tran t_lat_fall  when v(lat)=$&half  fall=1 td=$&t_lat_rise
   meas tran t_bst_fall  when v(bst)=$&half  fall=1 td=$&t_bst_rise
   meas tran t_trki_rise when v(trki)=$&half rise=1 td=$&t_trkg_rise
-  meas tran t_next_fall when v(trkg)=$&half fall=1 td=$&tnext
+  meas tran t_next_fall when v(trkg)=$&half fall=1 td=$&t_trki_rise
   meas tran t_out_rise  when v(out)=$&half  rise=1 td=$&start
   let trkg_fall = 1e9*(t_trkg_fall - start)
   let ref_rise  = 1e9*(t_ref_rise - start)

@@ -35,6 +35,6 @@ Xsource  SRC  GATE BOT  VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
 * ------------------------------------------------------------------ release
 * The cascode on VDD keeps the gate-drain voltage of the pull-down at most
 * V(SRC) while GATE is boosted.
-Xcascode GATE VDD  MID  VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
-Xrelease MID  ENB  VSS  VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
+Xcascode GATE VDD  MID  VSS  sg13_lv_nmos w=12u  l=0.13u ng=6
+Xrelease MID  ENB  VSS  VSS  sg13_lv_nmos w=12u  l=0.13u ng=6
 .ends eucwin_boot

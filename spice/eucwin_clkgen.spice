@@ -12,15 +12,12 @@ Xckp     CK    CKB   VDD VDD sg13_lv_pmos w=2u    l=0.13u
 Xckn     CK    CKB   VSS VSS sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------ start pulse
-* PB is low for three gate delays after the rising edge and sets CONV. It
+* PB is low for one slow gate delay after the rising edge and sets CONV. It
 * is taken from the pin, which the core's input buffer drives, to start the
-* conversion two gates earlier.
-Xpd1p    PD1   CLK   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
-Xpd1n    PD1   CLK   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-Xpd2p    PD2   PD1   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
-Xpd2n    PD2   PD1   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
-Xpd3p    PD3   PD2   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
-Xpd3n    PD3   PD2   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u
+* conversion two gates earlier. One long-channel stage makes the pulse with
+* two edges a cycle where a chain of three would make six.
+Xpd1p    PD3   CLK   VDD VDD sg13_lv_pmos w=0.3u  l=0.4u
+Xpd1n    PD3   CLK   VSS VSS sg13_lv_nmos w=0.15u l=0.4u
 Xpbp1    PB    CLK   VDD VDD sg13_lv_pmos w=1u    l=0.13u
 Xpbp2    PB    PD3   VDD VDD sg13_lv_pmos w=1u    l=0.13u
 Xpbn1    PB    CLK   PBM VSS sg13_lv_nmos w=2u    l=0.13u
@@ -49,26 +46,26 @@ Xti2n    TRKI  TI1   VSS VSS sg13_lv_nmos w=4u    l=0.13u ng=2
 
 * ------------------------------------------------------------------ reference
 * A: both sets of sampling switches are open
-Xap1     AM    TRKI  VDD VDD sg13_lv_pmos w=2u    l=0.13u
-Xap2     A     TRKG  AM  VDD sg13_lv_pmos w=2u    l=0.13u
-Xan1     A     TRKI  VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
-Xan2     A     TRKG  VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
-Xabp     AB    A     VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xabn     AB    A     VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
+Xap1     AM    TRKI  VDD VDD sg13_lv_pmos w=4u    l=0.13u ng=2
+Xap2     A     TRKG  AM  VDD sg13_lv_pmos w=4u    l=0.13u ng=2
+Xan1     A     TRKI  VSS VSS sg13_lv_nmos w=1u    l=0.13u
+Xan2     A     TRKG  VSS VSS sg13_lv_nmos w=1u    l=0.13u
+Xabp     AB    A     VDD VDD sg13_lv_pmos w=2u    l=0.13u
+Xabn     AB    A     VSS VSS sg13_lv_nmos w=1u    l=0.13u
 
-* REF timer. RT charges through 2.5 kohm of rppd while A is high, so the REF
-* width follows the resistor and capacitor corners, not the MOS ones. P
-* clears RT at every edge, so an edge that finds a conversion still running
-* starts the next one.
-Xrtp     RTR   AB    VDD VDD sg13_lv_pmos w=2u    l=0.13u
-Xrtr     RTR   RT    VSS rppd w=0.5u l=5u
-Xrtn     RT    AB    VSS VSS sg13_lv_nmos w=2u    l=0.13u
+* REF timer: about five gate delays from A, so the REF width follows the
+* strength of the bootstrapped group switches over the corners (0.5 ns at
+* ss_cold, where they settle the plates within 2 mV in 0.4 ns). P clears RT
+* at every edge, so an edge that finds a conversion still running starts
+* the next one.
+Xrtp     RT    AB    VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xrtn     RT    AB    VSS VSS sg13_lv_nmos w=1u    l=0.13u
 Xrtk     RT    P     VSS VSS sg13_lv_nmos w=2u    l=0.13u
-Xrtc     RT    VSS   cap_cmim w=5u l=5u
-Xrdbp    RDB   RT    VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
-Xrdbn    RDB   RT    VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
-Xrdp     RD    RDB   VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xrdn     RD    RDB   VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
+Xrtc     RT    VSS   cap_cmim w=3u l=3u
+Xrdbp    RDB   RT    VDD VDD sg13_lv_pmos w=2u    l=0.13u
+Xrdbn    RDB   RT    VSS VSS sg13_lv_nmos w=1u    l=0.13u
+Xrdp     RD    RDB   VDD VDD sg13_lv_pmos w=2u    l=0.13u
+Xrdn     RD    RDB   VSS VSS sg13_lv_nmos w=1u    l=0.13u
 
 * REF = not (TRKI or TRKG or RD), one gate after the input switches open
 Xrfp1    RFM1  TRKI  VDD  VDD sg13_lv_pmos w=12u  l=0.13u ng=6
@@ -79,21 +76,16 @@ Xrfn2    REF   TRKG  VSS  VSS sg13_lv_nmos w=1u   l=0.13u
 Xrfn3    REF   RD    VSS  VSS sg13_lv_nmos w=2u   l=0.13u
 
 * ------------------------------------------------------------------ boost
-* RELS is the gate of the R0 group switches, which swings between VSS and
-* at most VDD. The detector switches low, so SL rises only once those gates
-* are below about 0.35 V and every plate floats.
-Xslp     SL    RELS  VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xsln     SL    RELS  VSS VSS sg13_lv_nmos w=0.6u  l=0.13u
-
-* BST = A and RD and SL
-Xbsp1    BSN   A     VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xbsp2    BSN   RD    VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xbsp3    BSN   SL    VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xbsn1    BSN   A     BSM1 VSS sg13_lv_nmos w=1.5u l=0.13u
-Xbsn2    BSM1  RD    BSM2 VSS sg13_lv_nmos w=1.5u l=0.13u
-Xbsn3    BSM2  SL    VSS VSS sg13_lv_nmos w=1.5u  l=0.13u
-Xbsip    BST   BSN   VDD VDD sg13_lv_pmos w=4u    l=0.13u ng=2
-Xbsin    BST   BSN   VSS VSS sg13_lv_nmos w=2u    l=0.13u
+* BST = A and RD and not RELS. RELS is the gate of the R0 group switches,
+* which swings between VSS and at most VDD + VZ. Its NMOS here is the same
+* device as those switches, so BST rises once they are off and every plate
+* floats.
+Xbsp1    BSM1  AB    VDD  VDD sg13_lv_pmos w=12u   l=0.13u ng=6
+Xbsp2    BSM2  RDB   BSM1 VDD sg13_lv_pmos w=12u   l=0.13u ng=6
+Xbsp3    BST   RELS  BSM2 VDD sg13_lv_pmos w=12u   l=0.13u ng=6
+Xbsn1    BST   AB    VSS  VSS sg13_lv_nmos w=1u    l=0.13u
+Xbsn2    BST   RDB   VSS  VSS sg13_lv_nmos w=1u    l=0.13u
+Xbsn3    BST   RELS  VSS  VSS sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------ latch
 * Replica of one slice's boost driver and varactor pair. LAT waits for its
@@ -105,10 +97,10 @@ Xbr2p    BRL   BR1   VDD VDD sg13_lv_pmos w=6u    l=0.13u ng=4
 Xbrv     BRL   VB    BRL VSS sg13_lv_nmos w=7u    l=1u    ng=4 rfmode=1
 Xbrw     BRL   VSS   cparasitic c=2f
 
-* LAT = CONV and BRL, with a detector that switches high
-Xltp1    LTN   CONV  VDD VDD sg13_lv_pmos w=3u    l=0.13u
+* LAT = A and BRL
+Xltp1    LTN   A     VDD VDD sg13_lv_pmos w=3u    l=0.13u
 Xltp2    LTN   BRL   VDD VDD sg13_lv_pmos w=3u    l=0.13u
-Xltn1    LTN   CONV  LTM VSS sg13_lv_nmos w=3u    l=0.13u ng=2
+Xltn1    LTN   A     LTM VSS sg13_lv_nmos w=3u    l=0.13u ng=2
 Xltn2    LTM   BRL   VSS VSS sg13_lv_nmos w=3u    l=0.13u ng=2
 Xltip    LAT   LTN   VDD VDD sg13_lv_pmos w=12u   l=0.13u ng=4
 Xltin    LAT   LTN   VSS VSS sg13_lv_nmos w=6u    l=0.13u ng=2
@@ -125,8 +117,8 @@ Xrcnp    ROP   RON   RDP VSS sg13_lv_nmos w=6u    l=0.2u  ng=2
 Xrcnn    RON   ROP   RDN VSS sg13_lv_nmos w=6u    l=0.2u  ng=2
 Xrcpp    ROP   RON   VDD VDD sg13_lv_pmos w=5u    l=0.13u ng=2
 Xrcpn    RON   ROP   VDD VDD sg13_lv_pmos w=5u    l=0.13u ng=2
-Xrcrp    ROP   LAT   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
-Xrcrn    RON   LAT   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
+Xrcrp    ROP   LAT   VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xrcrn    RON   LAT   VDD VDD sg13_lv_pmos w=1u    l=0.13u
 Xrcrdp   RDP   LAT   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
 Xrcrdn   RDN   LAT   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u
 Xrcwp    ROP   VSS   cparasitic c=4f
@@ -139,13 +131,22 @@ Xdsp2    DS    RON   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
 Xdsn1    DS    ROP   DSM VSS sg13_lv_nmos w=1u    l=0.13u
 Xdsn2    DSM   RON   VSS VSS sg13_lv_nmos w=1u    l=0.13u
 
-* margin for a 0.1 mV decision in the slices
-Xmg1p    MG1   DS    VDD VDD sg13_lv_pmos w=0.3u  l=0.3u
-Xmg1n    MG1   DS    VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+* Margin for a 0.1 mV decision in the slices: long devices delay the
+* decided edge through MG1 and MG2, while A low clears both at once, so
+* a long conversion still leaves the latch free before the next edge.
+Xmg1p1   MG1   DS    VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xmg1p2   MG1   A     VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xmg1n1   MG1   DS    MGA VSS sg13_lv_nmos w=0.3u  l=0.3u
+Xmg1n2   MGA   A     VSS VSS sg13_lv_nmos w=0.3u  l=0.3u
 Xmg2p    MG2   MG1   VDD VDD sg13_lv_pmos w=0.3u  l=0.3u
-Xmg2n    MG2   MG1   VSS VSS sg13_lv_nmos w=0.15u l=0.3u
-Xmg3p    DONEB MG2   VDD VDD sg13_lv_pmos w=0.3u  l=0.3u
-Xmg3n    DONEB MG2   VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+Xmg2n    MG2   MG1   VSS VSS sg13_lv_nmos w=1u    l=0.13u
+
+* DONEB = not (MG2 and A). A, not CONV, gates the end of the conversion,
+* so that CONV drives only the latch and TRKG.
+Xmg3p1   DONEB MG2   VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xmg3p2   DONEB A     VDD VDD sg13_lv_pmos w=1u    l=0.13u
+Xmg3n1   DONEB MG2   MGM VSS sg13_lv_nmos w=1u    l=0.13u
+Xmg3n2   MGM   A     VSS VSS sg13_lv_nmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------ output register clock
 * OUT rises with CLK: the decisions of the last conversion are still held

@@ -42,7 +42,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     window = WINDOWS[int(float(os.environ.get("SIGNOFF_WINDOW", "0")))]
     tck, count = 4e-9, 128 if kind == "ramp" else 16
-    start = 2e-9 + (56 if kind == "ramp" else 54) * tck
+    start = 2e-9 + (53 if kind == "ramp" else 54) * tck
     record = measure.read_wrdata(folder / "adc.txt")
 
     # sampling instants: TRKG falls from the first sample on

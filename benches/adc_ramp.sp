@@ -4,7 +4,7 @@ eucwin whole ADC: calibration, then a 0.125 LSB per sample ramp across one windo
 * ==============================================================================
 .param window=0
 .param tck=4n trst=11n rangebit={window}
-.param tstart={2n+56*tck} nsamp=128 step_lsb=0.125
+.param tstart={2n+53*tck} nsamp=128 step_lsb=0.125
 .param lsb={0.01*(1+3*window)}
 .param ta={tstart-2*tck} tb={tstart+(nsamp+2)*tck}
 .param va={lsb*(-8+step_lsb*((ta-tstart)/tck+0.5))}

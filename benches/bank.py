@@ -108,10 +108,13 @@ def main():
     session.alter("vrst", vdd)
     released = bank.next_edge - PERIOD
     done_at = None
+    # The trims and HALF move with DONE, on the falling edge, so the search
+    # can start at the next conversion.
     for count in range(CAL_CYCLES):
         bank.cycle()
-        if done_at is None and session.last("done") > vdd / 2:
+        if session.last("done") > vdd / 2:
             done_at = count + 1
+            break
     if done_at is None:
         raise SimulationError(f"calibration not done {CAL_CYCLES} cycles after reset release")
     trims = [[int(session.last(f"trim{5 * j + bit}") > vdd / 2) for bit in range(5)] for j in range(SLICES)]

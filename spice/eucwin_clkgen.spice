@@ -53,15 +53,17 @@ Xan2     A     TRKG  VSS VSS sg13_lv_nmos w=1u    l=0.13u
 Xabp     AB    A     VDD VDD sg13_lv_pmos w=2u    l=0.13u
 Xabn     AB    A     VSS VSS sg13_lv_nmos w=1u    l=0.13u
 
-* REF timer: about five gate delays from A, so the REF width follows the
-* strength of the bootstrapped group switches over the corners (0.5 ns at
-* ss_cold, where they settle the plates within 2 mV in 0.4 ns). P clears RT
-* at every edge, so an edge that finds a conversion still running starts
-* the next one.
-Xrtp     RT    AB    VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xrtn     RT    AB    VSS VSS sg13_lv_nmos w=1u    l=0.13u
+* REF timer. RT charges through rppd while A is high, and the detector and
+* gates around it add about five gate delays, so the width follows both the
+* passives and the strength of the bootstrapped group switches. 0.59 ns at
+* tt: with 0.42 ns the bank's fine thresholds were pulled towards zero by up
+* to 0.1 LSB per LSB of threshold. P clears RT at every edge, so an edge that
+* finds a conversion still running starts the next one.
+Xrtp     RTR   AB    VDD VDD sg13_lv_pmos w=2u    l=0.13u
+Xrtr     RTR   RT    VSS rppd w=0.5u l=10u
+Xrtn     RT    AB    VSS VSS sg13_lv_nmos w=2u    l=0.13u
 Xrtk     RT    P     VSS VSS sg13_lv_nmos w=2u    l=0.13u
-Xrtc     RT    VSS   cap_cmim w=3u l=3u
+Xrtc     RT    VSS   cap_cmim w=4u l=4u
 Xrdbp    RDB   RT    VDD VDD sg13_lv_pmos w=2u    l=0.13u
 Xrdbn    RDB   RT    VSS VSS sg13_lv_nmos w=1u    l=0.13u
 Xrdp     RD    RDB   VDD VDD sg13_lv_pmos w=2u    l=0.13u
@@ -136,9 +138,9 @@ Xdsn2    DSM   RON   VSS VSS sg13_lv_nmos w=1u    l=0.13u
 * a long conversion still leaves the latch free before the next edge.
 Xmg1p1   MG1   DS    VDD VDD sg13_lv_pmos w=1u    l=0.13u
 Xmg1p2   MG1   A     VDD VDD sg13_lv_pmos w=1u    l=0.13u
-Xmg1n1   MG1   DS    MGA VSS sg13_lv_nmos w=0.3u  l=0.3u
-Xmg1n2   MGA   A     VSS VSS sg13_lv_nmos w=0.3u  l=0.3u
-Xmg2p    MG2   MG1   VDD VDD sg13_lv_pmos w=0.3u  l=0.3u
+Xmg1n1   MG1   DS    MGA VSS sg13_lv_nmos w=0.3u  l=0.18u
+Xmg1n2   MGA   A     VSS VSS sg13_lv_nmos w=0.3u  l=0.18u
+Xmg2p    MG2   MG1   VDD VDD sg13_lv_pmos w=0.3u  l=0.18u
 Xmg2n    MG2   MG1   VSS VSS sg13_lv_nmos w=1u    l=0.13u
 
 * DONEB = not (MG2 and A). A, not CONV, gates the end of the conversion,

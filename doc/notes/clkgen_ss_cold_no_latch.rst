@@ -14,9 +14,8 @@ decision at ss_cold. The same stages give LAT about 0.8 ns of width at tt.
 2. Fix
 ------
 
-Not made yet. A fixed RC line cannot hold REF at 0.45 ns or more at ff_hot and
-still end LAT's wait within half a period at ss_cold, because its delay spreads
-about 2:1 over the corners. The proposed change makes the phases self-timed:
-BST rises when the rail bootstrap gates are seen low, and LAT a fixed short
-delay after the boost line is seen high, so each phase waits only for the event
-that it needs. The ss_cold rows stay pending until then.
+The RC delay line was replaced by self-timed phases, each started by the
+event before it (Clock generator: self-timed conversion, section 1). At
+ss_cold LAT now rises 2.16 ns after the rising edge and every conversion
+decides (clkgen_phases, ss_cold), but the conversion takes 3.4 ns against
+2.2 ns, so the track phase is short there.

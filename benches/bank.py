@@ -27,7 +27,7 @@ from eucwin.session import Session, SimulationError  # noqa: E402
 SLICES = 15
 PERIOD = 4e-9
 FIRST_EDGE = 10e-9
-IN_CONVERSION = 0.3e-9
+SAMPLE_LIMIT = 1.5e-9
 CONVERSION_LIMIT = 3.9e-9
 SOURCE_OHMS = 1500
 CAL_CYCLES = 56
@@ -64,14 +64,18 @@ class Bank:
         self.off_rail = 0
 
     def cycle(self):
-        """Run into the conversion after the next rising edge, then on until TRKG rises
-        and the decisions are held. A conversion still running near the next edge
-        counts as late."""
+        """Run to the next rising edge, on until TRKG falls (the sample is taken),
+        then on until TRKG rises and the decisions are held. A conversion that
+        does not start or end in time counts as late."""
         edge = self.next_edge
-        self.session.advance(edge + IN_CONVERSION)
-        ended = self.session.advance_until("v(trkg)", self.vdd / 2, edge + CONVERSION_LIMIT)
-        if ended >= edge + CONVERSION_LIMIT - 1e-12:
+        self.session.advance(edge)
+        started = self.session.advance_until("v(trkg)", self.vdd / 2, edge + SAMPLE_LIMIT, falling=True)
+        if started >= edge + SAMPLE_LIMIT - 1e-12:
             self.late += 1
+        else:
+            ended = self.session.advance_until("v(trkg)", self.vdd / 2, edge + CONVERSION_LIMIT)
+            if ended >= edge + CONVERSION_LIMIT - 1e-12:
+                self.late += 1
         self.next_edge += PERIOD
 
     def apply(self, levels):

@@ -12,7 +12,7 @@ TRIM_CODES = (-16, -9, -8, -1, 0, 1, 7, 8, 15)
 SEARCH_STEPS = 10
 SEARCH_SPAN = 0.045
 FIRST_EDGE = 10e-9
-IN_CONVERSION = 0.3e-9
+SAMPLE_LIMIT = 1.5e-9
 CONVERSION_LIMIT = 3.9e-9
 PERIOD = 4e-9
 
@@ -53,8 +53,8 @@ def deck():
               "let off_rail = 0",
               "let late = 0",
               f"while step < {SEARCH_STEPS + 1}",
-              f"  let tin = {FIRST_EDGE + IN_CONVERSION} + step*{PERIOD}",
-              "  stop when time = $&tin",
+              f"  let tedge = {FIRST_EDGE} + step*{PERIOD}",
+              "  stop when time = $&tedge",
               "  if step = 0",
               "    run",
               "    let supply = v(vddc)",
@@ -63,7 +63,12 @@ def deck():
               "    resume",
               "  end",
               "  delete all",
-              f"  let tlimit = {FIRST_EDGE + CONVERSION_LIMIT} + step*{PERIOD}",
+              f"  let tsample = tedge + {SAMPLE_LIMIT}",
+              "  stop when v(trkg) < $&half",
+              "  stop when time = $&tsample",
+              "  resume",
+              "  delete all",
+              f"  let tlimit = tedge + {CONVERSION_LIMIT}",
               "  stop when v(trkg) > $&half",
               "  stop when time = $&tlimit",
               "  resume",

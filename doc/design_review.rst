@@ -168,7 +168,142 @@ A second reading of the plan and the specification gave three more cases.
      - latch_trim (monotonic offset); cal_cosim (final trims).
      - fixed at tt; open at ff_hot
 
-4. Status
+4. Findings on the first landing
+================================
+
+The first landed core was read block by block and its benches were run
+outside CI at the three corners and two crossings. The findings continue the
+numbering. Later, one more reading of the revised plan, with the landed
+netlists, gave DR30 to DR34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 20 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - DR18
+     - high
+     - Three fixed RC stages after the rising edge put LAT after the falling
+       edge at ss_cold, so no comparator decides there.
+     - Self-timed phases: REF, BST and LAT each start when the event before
+       them is seen done, and the track starts when a replica comparator has
+       decided.
+     - clkgen_phases and slice_gain at three corners and the crossings
+       (benches/crossings.py).
+     - fixed at tt and ff_hot; open at ss_cold (conversion 3.6 ns)
+   * - DR19
+     - high
+     - Fine errors of about +0.7 and -0.7 LSB at comparators 6 and 10 in every
+       mismatch sample.
+     - Find and remove the cause with a separating run.
+     - bank; threshold rows.
+     - open
+   * - DR20
+     - high
+     - V_B falls 67 mV at ss_cold under the per-cycle charge of fifteen slices.
+     - Gain at the pass gate with a fixed operating point, a series-RC zero, a
+       40 um pass device.
+     - bias_loop at three corners and five crossings (full_shift_mv).
+     - fixed
+   * - DR21
+     - high
+     - A whole-core cycle costs 31 s of CPU.
+     - Phase generator with few edges, KLU, benches that spend no cycle they
+       do not need.
+     - adc_ramp's cost figures; the CI wall time.
+     - open
+   * - DR22
+     - medium
+     - CI ran 24 sign-off jobs on 8 cores against wall-clock limits.
+     - One job per core.
+     - .ci/run.
+     - fixed
+   * - DR23
+     - high
+     - G reaches 1.84 V at full-scale coarse input; the bootstrap driver puts
+       1.5 to 1.6 V across one oxide at turn-on.
+     - No oxide above 1.5 V with full-scale input.
+     - boot_drive (max_oxide_v); a full-scale bench.
+     - open
+   * - DR24
+     - medium
+     - The fixtures' decoupling is called on-chip but is many times the
+       converter's area; VREF sags 12.6 mV under ZERO.
+     - The datasheet states what VREF and VDD need.
+     - bank with the stated network; datasheet pin table.
+     - open
+   * - DR25
+     - medium
+     - The bank's B halves never see the bus switches.
+     - adc_ramp reads every threshold from its code transitions.
+     - adc_ramp (ramp_threshold_error_lsb).
+     - open: the ramp does not finish in CI
+   * - DR26
+     - medium
+     - The stability bench had no loop gain, and start-up was judged against
+       its own final value.
+     - Loop gain by double injection with the real load; start-up against the
+       operating point.
+     - Rows bias_stability and bias_startup at every corner.
+     - fixed
+   * - DR27
+     - medium
+     - adc_ramp's limit cannot hold its run.
+     - A limit from the measured run, after DR21.
+     - adc_ramp rows.
+     - open, with DR21
+   * - DR28
+     - medium
+     - Offset sigma of 6 to 9 mV nears the end of the trim range.
+     - Input pair and trim range for 3.5 sigma.
+     - bank offsets and trims.
+     - open
+   * - DR29
+     - low
+     - Encoder and output register are written by generators.
+     - Hand-written netlists.
+     - Reading.
+     - open
+   * - DR30
+     - high
+     - With a 1.0 ns latch at ss_cold the conversion cannot end within 2.2 ns.
+     - A latch that decides 0.1 mV within 0.45 ns at ss_cold.
+     - latch_decide; clkgen_phases (lat_to_reset_ns).
+     - open
+   * - DR31
+     - high
+     - Benches read CMP at a fixed time after the edge.
+     - Benches advance to the conversion's end (TRKG rising) and check that
+       every decision sits at a rail.
+     - bank (late_conversions, decisions_off_rail); slice_gain (off_rail,
+       late).
+     - fixed
+   * - DR32
+     - high
+     - Unbounded self-timed phases freeze in calibration.
+     - Every edge restarts the conversion; every completion event holds with
+       ZERO high.
+     - clkgen_phases with ZERO high (names ending in _zero); bank calibration.
+     - fixed
+   * - DR33
+     - medium
+     - Track cut to 1.6 ns; the bank feeds its B halves from its own pins.
+     - Track of 1.8 ns restored; bus switch copy in the bank.
+     - clkgen_phases (track_ns); bank.
+     - track fixed at tt and ff_hot; bus copy open
+   * - DR34
+     - medium
+     - The cost budget was set at tt only and cannot meet a 30-minute CI.
+     - 12 s at tt and 15 s at ss_cold; CI time stated against the aim.
+     - adc_ramp cost figures; README.
+     - open
+
+5. Status
 =========
 
 The status above follows from the runs named in the datasheet and in the

@@ -80,3 +80,23 @@ print(half, ninety, never)
     assert abs(half - math.log(2) * 1e-9) < 20e-12
     assert abs(ninety - math.log(10) * 1e-9) < 20e-12
     assert abs(never - 8e-9) < 1e-15
+
+
+def test_advance_until_falling(tmp_path):
+    done = run(f"""
+s = Session({str(tmp_path / 'log')!r})
+s.load({str(CASES / 'rc_step.sp')!r})
+s.advance(3e-9)
+s.alter('v1', 0.0)
+down = s.advance_until('v(b)', 0.5, 9e-9, falling=True)
+try:
+    s.advance_until('v(b)', 0.6, 10e-9, falling=True)
+except SimulationError as error:
+    print('refused', error)
+print(down)
+""", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "refused" in done.stdout
+    down = float(done.stdout.split("\n")[-2])
+    # from 1 - exp(-3) = 0.950 at 3 ns the node decays through 0.5 after tau ln(1.9)
+    assert abs(down - (3e-9 + math.log((1 - math.exp(-3)) / 0.5) * 1e-9)) < 20e-12

@@ -36,3 +36,50 @@ The simulation time is still several times the plan's budget, which the plan
 names as its second risk. The whole-core ramp (about 186 cycles) does not fit
 its 60-minute limit, and its rows stay pending until the architecture's
 simulation budget is revised.
+
+3. Second landing
+-----------------
+
+The time points are set by the drivers. A run of the clock generator,
+bootstraps, bias and reference network alone made 2,733 accepted points in
+42 ns at tt, and the same drivers with three slices 2,967: the slices add
+almost nothing. A transition anywhere costs about four to five points,
+whether it is fast or slow, so the cost follows the number of transitions
+that follow one another in a cycle. The self-timed clock generator has about
+as many as the RC line it replaced (2,571 against 2,572 points in the same
+three-slice run).
+
+KLU is now on for every bench. At ss_cold its operating point failed in every
+stepping method with rshunt = 1e10 and converged with rshunt = 1e9; 1 Gohm
+moves a G node of about 270 fF by under 15 uV in a conversion, on both sides
+alike.
+
+Looser time-step control was tried on the three-slice run (42 ns at tt) and
+on the whole core with fixed trims (34 ns at tt). The table gives the change
+in accepted points against the settings in use, or where the run stopped with
+'timestep too small' (on a varactor's boost line, a clock node or a mode
+input, never the same one):
+
+================ ======================== ==================================
+Setting          Three slices             Whole core
+================ ======================== ==================================
+reltol = 3e-4    -14 %                    stopped at 3.6 ns (with trtol 20)
+reltol = 5e-4    -21 %                    stopped at 7.5 ns
+reltol = 1e-3    stopped at 7.3 ns        not run
+trtol = 20       -25 %                    stopped at 11.3 ns
+trtol = 30       stopped at 8.4 ns        stopped at 3.6 ns
+method = trap    -33 %                    stopped at 3.4 ns
+chgtol = 3e-14   about -20 %              -21 %, but slice_gain stopped
+                                          at ff_hot
+chgtol = 1e-13   stopped at 11.2 ns       stopped at 5.0 ns
+================ ======================== ==================================
+
+None of them is used. The bank at tt with the old settings (rshunt = 1e10,
+no KLU) and the new ones, both samples of seed 1, gave the same trims and
+thresholds within the bisection's resolution (0.025 LSB) at 28 of the 30
+fine and coarse thresholds of each sample, except comparator 14, whose last
+trim vote went the other way in both samples (one trim step, 0.19 and 0.49 LSB
+after the half step), and one coarse threshold 0.047 LSB apart. The bank's
+bisection cannot resolve the 0.02 LSB asked for, and a comparator whose
+residual sits at a trim boundary flips with the numerics. That comparison
+stays open.

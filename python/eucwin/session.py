@@ -88,13 +88,15 @@ class Session:
         if abs(reached - time) > 1e-12:
             raise SimulationError(f"the transient stopped at {reached:.6e} s, not at {time:.6e} s")
 
-    def advance_until(self, vector, level, limit):
-        """Run on until vector rises above level, or to limit (seconds) at the latest,
-        and return the time reached. The vector must be below level when called."""
-        if self.started and self.last(vector) > level:
-            raise SimulationError(f"{vector} is already above {level:g}")
+    def advance_until(self, vector, level, limit, falling=False):
+        """Run on until vector rises above level (or falls below it), or to limit
+        (seconds) at the latest, and return the time reached. The vector must be
+        on the other side of level when called."""
+        relation = "<" if falling else ">"
+        if self.started and (self.last(vector) < level if falling else self.last(vector) > level):
+            raise SimulationError(f"{vector} is already {'below' if falling else 'above'} {level:g}")
         self.command("delete all")
-        self.command(f"stop when {vector} > {level:.6g}")
+        self.command(f"stop when {vector} {relation} {level:.6g}")
         self.command(f"stop when time = {limit:.6e}")
         self.command("resume" if self.started else "run")
         self.started = True

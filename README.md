@@ -74,9 +74,10 @@ mismatch draws from seed n and prints, for each comparator, its offset before
 calibration, its trim and its threshold errors after calibration in both
 windows.
 
-The tests of the measurement code:
+The tests of the measurement code, after installing what they import
+(numpy and pytest, from PyPI):
 
-    python3 -m pytest -q
+    make test
 
 ## Sign-off
 

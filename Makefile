@@ -56,7 +56,8 @@ generated:
 # The run takes longer than the limit CI gives the bench, so it runs from a
 # copy of the configuration with a longer one.
 sim: cosim
-	sed 's/^minutes = 20$$/minutes = 240/' $(CONFIG) > $(BUILD)/sim.toml
+	mkdir -p $(BUILD)
+	sed 's/^minutes = 15$$/minutes = 240/' $(CONFIG) > $(BUILD)/sim.toml
 	signoff sim $(BUILD)/sim.toml adc_ramp --corner $(CORNER) --at window=$(RANGE)
 
 # Fifteen slices under the mismatch of draw SEED: trims, thresholds before and after.

@@ -58,24 +58,30 @@ loads only gates.
 3.1 Conversion
 --------------
 
-Each conversion takes one clock period. The phases are made by eucwin_clkgen
-from the rising CLK edge, as given in the next table for the typical corner
-(clkgen_phases and the whole-core runs).
+Each conversion starts on the rising CLK edge and is self-timed: every phase
+of eucwin_clkgen starts when the event before it is seen done, and the track
+phase starts when a replica comparator has decided, plus a margin for the
+slowest decision. The next rising edge starts the next conversion in every
+case, so a conversion that has not ended by then costs that sample. The
+phases are given in the next table; their times at each corner are in
+section 5.
 
-======= ============================================================
-Phase   Action
-======= ============================================================
-TRKG    falls first: G_P and G_N leave V_B at a signal-independent
-        instant
-TRKI    falls one gate later: the plates keep the input
-REF     the six plate groups of each array go to their rails
-BST     one RC stage after REF: the varactor source and drain step
-        from VSS to VDD while the plates float
-LAT     one RC stage after BST: the latch decides, and its SR latch
-        holds the decision until the next one
-CLK low latch reset, varactors back in inversion, G tracks V_B, plates
-        track the input
-======= ============================================================
+========= ============================================================
+Phase     Action and start
+========= ============================================================
+TRKG      falls on the rising edge: G_P and G_N leave V_B at a
+          signal-independent instant
+TRKI      falls two gates later: the plates keep the input
+REF       the six plate groups of each array go to their rails, once
+          TRKI and TRKG are both low
+BST       the varactor source and drain step from VSS to VDD, once REF
+          has ended and the R0 group-switch gate is below threshold
+LAT       the latch decides once a replica boost line is high; its SR
+          latch holds the decision until the next one
+track     latch reset, varactors back in inversion, G tracks V_B and the
+          plates track the input, from the replica's decision plus the
+          margin until the next rising edge
+========= ============================================================
 
 3.2 Thresholds
 --------------
@@ -113,11 +119,14 @@ The blocks and their device counts are given below.
 ============== ==== =========================================================
 Block          PSP  Function
 ============== ==== =========================================================
-eucwin_clkgen  90   TRKG, TRKI, TRKC, TRKS, REF, BST, LAT and OUT from CLK;
-                    RANGE, ZERO and SHORT retimed on the falling CLK edge
+eucwin_clkgen  137  self-timed TRKG, TRKI, TRKC, TRKS, REF, BST, LAT and OUT
+                    from CLK, with a replica boost driver and a replica
+                    comparator; RANGE, ZERO and SHORT retimed on the falling
+                    CLK edge
 eucwin_boot    13   constant-Vgs gate drive for the switches of one source
                     node (13 in the core)
-eucwin_bias    12   V_B from a replica loop; VZ divider switched by ZERO
+eucwin_bias    13   V_B from a replica loop with a compensated pass device,
+                    360 pF of MOS decoupling; VZ divider switched by ZERO
 eucwin_refnet  26   rails R0, R1, RC, RF and the four input-bus switches
 eucwin_sampler 12   one side of a slice: 32 cap_cmim units of 2 x 2 um in
                     groups of 16, 8, 4, 2, 1, 1, input and group switches
@@ -128,12 +137,13 @@ eucwin_latch   41   StrongARM latch with clamps, 5-bit and half-unit trim,
 eucwin_slice   77   two samplers, one varactor stage and one latch
 eucwin_encoder 178  bubble correction and ROM encoder
 eucwin_outreg  68   four flip-flops
-eucwin_core    1866 all of the above, with fifteen slices and 84 input
+eucwin_core    1914 all of the above, with fifteen slices and 84 input
                     inverters; 963 cap_cmim units
 ============== ==== =========================================================
 
-The core is 7% over the plan's budget of 1,750 devices, mostly in the
-encoder (178 against 150) and the clock generator (90 against 70).
+The core is 9% over the plan's budget of 1,750 devices, mostly in the clock
+generator (137 against 70), whose replicas and completion logic the
+self-timed phases need, and the encoder (178 against 150).
 
 5. Characteristics
 ==================
@@ -180,15 +190,16 @@ where the worst error at the TRKG edge itself is 2 LSB).
 =============
 
 Every bench runs in ngspice 45 with the kit's PSP models through OSDI, one
-thread a run, with ``method=gear reltol=2e-4 trtol=10 xtrtol=10 rshunt=1e10``.
-``rshunt`` gives the nodes that only capacitors and off devices reach (G, the
-floating plates, the bootstrap capacitors) a DC path of 10 Gohm, without which
-the operating point failed at ss_cold. It moves a G node by less than 1 uV in a
-conversion. Gear integration passes the boost edges on which the trapezoidal
+thread a run, with ``method=gear reltol=2e-4 trtol=10 xtrtol=10 rshunt=1e9
+klu``. ``rshunt`` gives the nodes that only capacitors and off devices reach
+(G, the floating plates, the bootstrap capacitors) a DC path of 1 Gohm,
+without which the operating point fails at ss_cold (with KLU, 10 Gohm is not
+enough). It moves a G node by less than 15 uV in a conversion, on both sides
+alike. Gear integration passes the boost edges on which the trapezoidal
 method stopped with 'timestep too small'. The varactors use the NQS model
 (rfmode = 1). Schematics carry the kit's junction areas, which the device
-subcircuits compute when as, ad, ps and pd are left at zero, and estimated wire
-loads as cparasitic elements.
+subcircuits compute when as, ad, ps and pd are left at zero, and estimated
+wire loads as cparasitic elements.
 
 The cost of a whole-core run is given below. The first figures come from the
 adc_sine run of the CI run (71.5 clock periods with the controller acting,

@@ -31,6 +31,7 @@ SAMPLE_LIMIT = 1.5e-9
 CONVERSION_LIMIT = 3.9e-9
 SOURCE_OHMS = 1500
 CAL_CYCLES = 56
+SETTLE_AFTER_DONE = 3
 OFFSET_SPAN = 0.05
 RESOLUTION = {"fine": 0.25e-3, "coarse": 1.0e-3, "offset": 0.8e-3}
 
@@ -112,8 +113,6 @@ def main():
     session.alter("vrst", vdd)
     released = bank.next_edge - PERIOD
     done_at = None
-    # The trims and HALF move with DONE, on the falling edge, so the search
-    # can start at the next conversion.
     for count in range(CAL_CYCLES):
         bank.cycle()
         if session.last("done") > vdd / 2:
@@ -121,6 +120,12 @@ def main():
             break
     if done_at is None:
         raise SimulationError(f"calibration not done {CAL_CYCLES} cycles after reset release")
+    # The trims and HALF move with DONE, but the clock generator retimes ZERO
+    # and SHORT on the next falling edge, so the first conversion with the
+    # rails off VZ is the second after DONE. Searching earlier pinned every
+    # fine threshold two bisection steps from its start.
+    for _ in range(SETTLE_AFTER_DONE):
+        bank.cycle()
     trims = [[int(session.last(f"trim{5 * j + bit}") > vdd / 2) for bit in range(5)] for j in range(SLICES)]
     trim_values = [sum(bit << place for place, bit in enumerate(word[:4])) - 16 * word[4] for word in trims]
 

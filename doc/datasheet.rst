@@ -148,43 +148,45 @@ self-timed phases need, and the encoder (178 against 150).
 5. Characteristics
 ==================
 
-The figures below are from the schematic, from the CI run of commit ffec863
-unless named otherwise; the limits are the specification's. The bank figures
-list the three mismatch samples of each corner.
+The figures below are from the schematic; the limits are the
+specification's. The bank figures come from the CI run of commit f08268e and
+list the mismatch samples of each corner; the others name their run, a
+`signoff sim` run outside CI on the commit given.
 
-================================= ============ ============== ============ ============
-Figure                            Limit        tt             ff_hot       ss_cold
-================================= ============ ============== ============ ============
-parametric gain (V/V)             >= 1.8       2.40           2.23         no decision
-largest trim step (mV)            <= 2.5       1.76           2.46         no decision
-trim range (mV)                                -26.0 / +26.7  -32.0 /      no decision
-                                                              +34.5
-half step (mV)                                 1.05           1.41         no decision
-fine threshold error (LSB)        <= 0.4       0.76, 0.83,    1.02, 0.76   no run ended
-                                               0.76
-coarse threshold error (LSB)      <= 0.3       0.22, 0.27,    0.32, 0.32   no run ended
-                                               0.34
-offset sigma before trim (mV)     <= 4         8.3, 6.7, 6.2  8.9, 9.2     no run ended
-                                  (stretch)
-sine, worst code error (LSB)      <= 1         1
-aperture delay, sine run (ps)                  -400
-calibration cycles                <= 100       48
-power, fine window (mW)           <= 4.6       2.43
-================================= ============ ============== ============ ============
+================================= ============ ============== ============== ============== ===================
+Figure                            Limit        tt             ss_cold        ff_hot         Run
+================================= ============ ============== ============== ============== ===================
+parametric gain (V/V)             >= 1.8       2.41           1.85           2.30           slice_gain, c176f18
+largest trim step (mV)            <= 2.5       2.20           1.45           2.46           slice_gain, c176f18
+trim range (mV)                                -28.1 / +28.1  -22.5 / +22.5  -32.0 / +34.3  slice_gain, c176f18
+fine threshold error (LSB)        <= 0.4       0.88, 1.11,    1.14, 1.14,    1.25, 1.49     bank, CI run
+                                               0.88           1.14
+coarse threshold error (LSB)      <= 0.3       0.29, 0.32,    1.14, 0.76,    0.36, 0.41     bank, CI run
+                                               0.34           1.14
+offset sigma before trim (mV)     <= 4         7.9, 5.2, 5.0  17.9, 17.9,    9.9, 7.6       bank, CI run
+                                  (stretch)                   16.7
+conversion, edge to track (ns)    <= 2.2       2.21           3.57           1.64           clkgen_phases,
+                                                                                            56870db
+track (ns)                        >= 1.8       1.81           0.44           2.38           clkgen_phases,
+                                                                                            56870db
+V_B shift under full load (mV)    <= 10        0.69           1.17           2.55           bias_loop, 82bb267
+V_B loop phase margin (deg)       >= 45        66.2           72.3           71.2           bias_loop, 82bb267
+V_B start-up error (mV)           <= 5         0.00004        0.008          0.00004        bias_startup,
+                                                                                            82bb267
+ramp, fine: missing codes,        0, 0, 1      0, 0, 1                                      adc_ramp, see below
+bubbles, code error (LSB)
+calibration cycles                <= 100       48                                           adc_ramp, see below
+power, fine window (mW)           <= 4.6       2.42                                         adc_ramp, see below
+================================= ============ ============== ============== ============== ===================
 
-The gain, trim and range come from slice_gain, the threshold errors and offsets
-from bank, and the sine figures, calibration cycles and power from adc_sine,
-which also measures them because the whole-core ramp (adc_ramp) is stopped at
-its time limit before it ends. At ss_cold the clock generator makes no LAT
-pulse, so no slice decides, and the ss_cold bank runs stop with 'timestep too
-small' on a boost line. The first ff_hot bank sample did not end within its
-time limit.
-
-The codes of a whole-core run are compared with the ideal quantiser of the
-differential pin voltage at the sampling instant. The arrays follow the pins
-through their switches with a lag, so the sampling instant is the TRKG edge
-plus one delay fitted to the whole run within ±1 ns (-400 ps in the sine run,
-where the worst error at the TRKG edge itself is 2 LSB).
+The ramp figures come from one whole-core run at tt in the fine window outside
+CI, on the working tree just before commit a50077d, whose clock generator had
+a REF of 0.42 ns. Its first three sampling edges were read before the ramp
+began, so the thresholds were not placed from its codes. In CI the ramp is
+stopped at its time limit (section 6). At ss_cold the short track leaves the
+G nodes with part of the last conversion, and the bank's bisection there ends
+at the same error in most comparators, so its ss_cold figures measure that
+fault more than the thresholds.
 
 6. Simulation
 =============
@@ -201,27 +203,27 @@ method stopped with 'timestep too small'. The varactors use the NQS model
 subcircuits compute when as, ad, ps and pd are left at zero, and estimated
 wire loads as cparasitic elements.
 
-The cost of a whole-core run is given below. The first figures come from the
-adc_sine run of the CI run (71.5 clock periods with the controller acting,
-18,329 time points, about 2,300 s of CPU), the others from a 26 ns run of the
-core with DC inputs at tt outside CI (6.5 clock periods).
+The cost of a whole-core run is given below, from the adc_ramp run at tt
+named in section 5 (186 clock periods with the controller acting), on a
+machine that ran seven other simulations beside it, and from the first
+landing's figures for comparison (its CI sine run, and a 26 ns run with DC
+inputs for the rejected points and iterations).
 
-=================================== ============ ========== ===============
-Quantity                            Measured     Plan       Run
-=================================== ============ ========== ===============
-PSP devices in eucwin_core          1,866        1,750      netlist
-circuit equations                   8,633                   core DC run
-time points per cycle               256          80         adc_sine
-CPU per cycle (s)                   32           6.7        adc_sine
-rejected time points per cycle      95                      core DC run
-Newton iterations per cycle         1,270        360        core DC run
-=================================== ============ ========== ===============
+=================================== ============ ============ ==========
+Quantity                            This core    First core   Plan
+=================================== ============ ============ ==========
+PSP devices in eucwin_core          1,914        1,866        1,750
+CPU per cycle (s)                   34           32           12
+accepted time points per cycle      327          256          80
+rejected time points per cycle      132          95
+Newton iterations per cycle         1,679        1,270        360
+=================================== ============ ============ ==========
 
-A run with three slices in place of fifteen needed the same number of time
-points, so the shared drivers (clock generator and bootstraps) set the time
-step, and the device count sets the cost of each point. The whole-core sine
-(72 cycles) fits CI; the whole-core ramp (about 186 cycles) does not fit the
-time that CI can give it.
+The drivers (clock generator, bootstraps, bias and reference network) set
+over nine tenths of the time points, and every looser time-step setting that
+was tried stopped with 'timestep too small' (design note on the whole-core
+simulation time). A whole-core ramp needs about 183 cycles, so six of them do
+not fit CI beside the bank, and adc_ramp is stopped in CI at 15 minutes.
 
 7. Open items
 =============

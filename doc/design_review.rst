@@ -309,27 +309,26 @@ netlists, gave DR30 to DR34.
 The status above follows from the runs named in the datasheet and in the
 design notes. The open findings are explained below.
 
-* DR1 and DR2. At tt and ff_hot the G nodes lift from about 0.53 V to 1.14 V in
-  the boost and the latch inputs sit at about 1.12 V (slice_gain), well above
-  threshold. At ss_cold the delay line of the clock generator puts LAT after
-  the falling clock edge, so no decision is made there. The latch decides
-  0.1 mV in 0.55 ns at tt (latch_decide, 0.95 V input common mode), against
-  0.25 ns planned.
-* DR3 and DR12. The bank at tt leaves fine-window errors of up to 0.83 LSB.
-  The largest are systematic, about +0.7 LSB at comparator 6 and -0.7 LSB at
-  comparator 10, the two comparators whose 16-unit group sits on RC or RF, so
-  the group-switch charge on the switched rails is the first suspect.
+* DR1 and DR2. The slice decides at every corner with the self-timed clock
+  generator: the parametric gain is 2.41 at tt, 1.85 at ss_cold and 2.30 at
+  ff_hot, with the latch inputs at about 1.13 V at tt (slice_gain,
+  g_cm_latch). The latch decides 0.1 mV in 0.55 ns at tt and about 1.0 ns at
+  ss_cold (latch_decide, 0.95 V input common mode), against 0.25 and 0.45 ns.
+* DR3, DR12 and DR19. The bank's threshold errors are given in the datasheet
+  (section 5) with the CI run that made them. The systematic errors at
+  comparators 6 and 10 remain.
 * DR5. The calibration with -320, 0 and +320 mV held at the input is not run.
-* DR8 and DR17. The trim step is 1.76 mV at tt and 2.46 mV at ff_hot
-  (slice_gain), within the specification's 2.5 mV but over the plan's 2.2 mV at
-  ff_hot. The sign bit was made one unit heavier for a monotonic step at tt; at
-  ff_hot the step from -1 to 0 is still -0.35 mV.
-* DR10. The core has 1,866 devices and a conversion cycle costs several times
-  the planned 6.7 s of CPU (datasheet, section 6), so the whole-core ramp does
-  not fit CI.
-* DR11. The loop holds V_B 0.57 to 0.69 V above the replica threshold
-  (bias_op), but the overdrive before the boost is 0.17 V at ss_cold, below the
-  0.2 V aimed at.
+* DR8 and DR17. The trim step is 2.20 mV at tt, 1.45 mV at ss_cold and
+  2.46 mV at ff_hot (slice_gain), within the specification's 2.5 mV; at ff_hot
+  the step from -1 to 0 is still -0.35 mV.
+* DR10 and DR21. The core has 1,914 devices and a whole-core cycle costs
+  34 s of CPU, 327 accepted and 132 rejected points and 1,679 Newton
+  iterations at tt (adc_ramp outside CI, on a machine shared with seven other
+  runs), against 12 s. The drivers set over nine tenths of the points (design
+  note on the whole-core simulation time).
+* DR11 and DR20. The loop holds V_B 0.58 to 0.69 V above the varactor
+  threshold and moves by at most 2.6 mV under fifteen slices' charge and a
+  20 uA step at the three corners (bias_op, bias_loop).
 * DR14. G reaches 1.83 to 1.84 V at full-scale coarse input (mpa_gain). No
   clamp is built yet.
 * DR15. The trim, decision and rail wiring of the generated core is checked by

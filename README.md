@@ -29,36 +29,37 @@ offsets through a signed 5-bit load-capacitor trim in each latch.
 
 ## Results
 
-The table gives the figures of the first cut. Every figure is from the
-schematic (no layout is drawn yet) and comes from `signoff run
-signoff/eucwin.toml` as `.ci/run` runs it on a clean clone (the CI run, made on
-commit ffec863; the commits after it change documents, bench control blocks and
-the structure of generators, not circuits),
-unless the run column names another. The limits are the specification's.
+Every figure is from the schematic (no layout is drawn yet). The limits are
+the specification's. The runs are named in the last column: *CI run* is
+`.ci/run` on a clean clone of commit f08268e, the other runs are `signoff
+sim` runs outside CI on the commit named.
 
-| Figure | Limit | tt | ff_hot | ss_cold | Source and run |
+| Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Parametric gain (V/V) | at least 1.8 | 2.40 | 2.23 | no decision | schematic, slice_gain, CI run |
-| Largest trim step (mV) | at most 2.5 | 1.76 | 2.46 | no decision | schematic, slice_gain, CI run |
-| Trim range (mV) | | -26.0 to +26.7 | -32.0 to +34.5 | | schematic, slice_gain, CI run |
-| Worst threshold error, fine (LSB) | at most 0.4 | 0.76, 0.83, 0.76 | 1.02, 0.76 (samples 2, 3) | no run completed | schematic, bank, three mismatch samples, CI run |
-| Worst threshold error, coarse (LSB) | at most 0.3 | 0.22, 0.27, 0.34 | 0.32, 0.32 (samples 2, 3) | no run completed | schematic, bank, CI run |
-| Offset sigma before trim (mV) | at most 4 (stretch) | 8.3, 6.7, 6.2 | 8.9, 9.2 (samples 2, 3) | | schematic, bank, CI run |
-| Near-Nyquist sine, worst code error (LSB) | at most 1 | 1 | | | schematic, adc_sine, CI run |
-| Aperture delay of the sine run (ps) | | -400 | | | schematic, adc_sine, CI run |
-| Calibration cycles | at most 100 | 48 | | | schematic, adc_sine, CI run (adc_ramp does not finish) |
-| Power, fine window, 250 MS/s (mW) | at most 4.6 | 2.43 | | | schematic, adc_sine, CI run (adc_ramp does not finish) |
-| Ramp: missing codes, bubbles, code error | 0, 0, 1 | not measured | not measured | not measured | adc_ramp stops at its time limit |
-| Varactor-stage gain (V/V) | | 2.48 | 2.46 | 2.38 | schematic, mpa_gain block bench with its own timing |
+| Parametric gain (V/V) | at least 1.8 | 2.41 | 1.85 | 2.30 | slice_gain, c176f18 (tt, ss_cold) and 56870db (ff_hot) |
+| Largest trim step (mV) | at most 2.5 | 2.20 | 1.45 | 2.46 | slice_gain, same runs |
+| V_B shift, fifteen slices' charge and 20 uA (mV) | at most 10 | 0.69 | 1.17 | 2.55 | bias_loop, 82bb267 |
+| V_B loop phase margin (deg) | at least 45 | 66.2 | 72.3 | 71.2 | bias_loop, 82bb267 |
+| V_B start-up error (mV) | at most 5 | 0.00004 | 0.008 | 0.00004 | bias_startup, 82bb267 |
+| Conversion, rising edge to track (ns) | at most 2.2 | 2.21 | 3.57 | 1.64 | clkgen_phases, 56870db |
+| Track (ns) | at least 1.8 | 1.81 | 0.44 | 2.38 | clkgen_phases, 56870db |
+| Latch edge to G reset (ns) | | 0.70 | 1.17 | 0.53 | clkgen_phases, 56870db |
+| Ramp, fine window: missing codes, bubbles, code error | 0, 0, 1 | 0, 0, 1 | | | adc_ramp, working tree before a50077d (REF 0.42 ns) |
+| Calibration cycles | at most 100 | 48 | | | adc_ramp, same run |
+| Power, fine window (mW) | at most 4.6 | 2.42 | | | adc_ramp, same run |
+| CPU per whole-core cycle (s) | 12 at tt | 34 | | | adc_ramp, same run, machine shared with seven other runs |
 
-At ss_cold the clock generator makes no LAT pulse, so the slice makes no
-decision; the ss_cold bank runs stop with 'timestep too small' on a boost
-line.
+The bank's threshold errors, the sine and the CI time are given in
+section "CI run" below.
 
-The whole-core ramp does not fit its time limit (about 186 cycles at about 32 s
-of CPU each), and at ss_cold the delay line of the clock generator places LAT
-after the falling clock edge, so no conversion is made there. Both are open
-items in `signoff/pending`, with the rest of what is not met or not built.
+The self-timed clock generator converts at every corner, but at ss_cold the
+conversion takes 3.6 ns, because the completion margin must cover the latch's
+decision of 0.1 mV (about 1.0 ns there), so the track is short and five
+bisection decisions of slice_gain were read between the rails. The whole-core
+ramp finishes outside CI (about 105 minutes at tt on a shared machine) but six
+of them do not fit CI's time beside the bank, so adc_ramp is stopped at 15
+minutes in CI and its rows stay pending. Every open item is listed with its
+reason in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -68,8 +69,8 @@ Set-up and the ADC at the typical corner:
 
 `make sim` runs the whole ADC on transistors with the calibration controller
 acting, then a ramp of 0.125 LSB a sample across the window that RANGE selects
-(0 fine, 1 coarse), at CORNER (tt, ss_cold or ff_hot). It takes about two
-hours of CPU. `make cal SEED=n` runs the bank of fifteen slices under two
+(0 fine, 1 coarse), at CORNER (tt, ss_cold or ff_hot). It takes about 183
+cycles at 20 to 35 s of CPU each, 60 to 105 minutes. `make cal SEED=n` runs the bank of fifteen slices under two
 mismatch draws from seed n and prints, for each comparator, its offset before
 calibration, its trim and its threshold errors after calibration in both
 windows.
@@ -86,6 +87,12 @@ which judges the benches against the locked limits in
 `signoff/eucwin.limits.toml`. CI runs `signoff run signoff/eucwin.toml`; only
 a run whose last line is `SIGNOFF PASS` is signed off. Items that are not met
 yet are listed with their reasons in `signoff/pending`, which CI prints.
+CI also runs `signoff run signoff/eucwin_slice.toml`, the configuration of the
+drawn comparator slice, whose layout and slice_alone bench do not exist yet.
+
+`python3 benches/crossings.py` runs the shortest block benches at five corner
+crossings outside CI (slow and hot at low supply, fast at low supply hot and
+cold, and transistors against passives of the other corner).
 
 ## Layout of the repository
 

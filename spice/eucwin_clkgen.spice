@@ -55,10 +55,9 @@ Xabn     AB    A     VSS VSS sg13_lv_nmos w=1u    l=0.13u
 
 * REF timer. RT charges through rppd while A is high, and the detector and
 * gates around it add about five gate delays, so the width follows both the
-* passives and the strength of the bootstrapped group switches. 0.59 ns at
-* tt: with 0.42 ns the bank's fine thresholds were pulled towards zero by up
-* to 0.1 LSB per LSB of threshold. P clears RT at every edge, so an edge that
-* finds a conversion still running starts the next one.
+* passives and the strength of the bootstrapped group switches: 0.59 ns at
+* tt, as long as the first core's REF within 0.1 ns. P clears RT at every
+* edge, so an edge that finds a conversion still running starts the next one.
 Xrtp     RTR   AB    VDD VDD sg13_lv_pmos w=2u    l=0.13u
 Xrtr     RTR   RT    VSS rppd w=0.5u l=10u
 Xrtn     RT    AB    VSS VSS sg13_lv_nmos w=2u    l=0.13u

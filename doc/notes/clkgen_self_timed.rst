@@ -13,8 +13,8 @@ Phase     Starts when
 ========= ============================================================
 TRKI      two gates after TRKG: the input switches open
 REF       TRKI and TRKG are both low (node A)
-REF ends  about five gate delays after A, so the width follows the
-          strength of the bootstrapped group switches over the corners
+REF ends  an RC timer of about 5 kohm and 24 fF, with the gates
+          around it, runs out: 0.59 ns at tt, 0.90 ns at ss_cold
 BST       REF has ended and the gate of the R0 group switches (RELS) is
           below the threshold of the same NMOS, so every plate floats
 LAT       a replica of one slice's boost driver and varactor pair has
@@ -33,10 +33,14 @@ VZ + VDD to VSS, and the replicas need neither rails nor inputs.
 ---------------
 
 * REF from an RC timer. With 12 kohm of rppd on 40 fF, REF lasted 2.3 ns at
-  tt and the conversion ran past the next edge (clkgen_phases, tt). The RC
-  spreads less than the gates, but the detector gates added about 0.4 ns at
-  ss_cold. The timer is now five gate delays, 0.42 ns at tt, 0.66 ns at ss_cold
-  and 0.31 ns at ff_hot.
+  tt and the conversion ran past the next edge (clkgen_phases, tt). A timer
+  of five gate delays alone gave 0.42 ns at tt, shorter than the first core's
+  0.67 ns, and the bank at tt then showed fine errors from +0.55 LSB at
+  comparator 1 to -0.88 LSB at comparator 15 (seed 1). With the timer
+  lengthened to 0.59 ns (about 5 kohm of rppd) the bank of the CI run shows
+  the same pattern (+0.67 to -0.67 LSB, seed 1, sample 1) while the coarse
+  window shows none, so REF's length is not its cause; the cause is left to
+  the threshold work (design review DR19).
 * Completion released too late. With three slow margin inverters between
   the replica's decision and DONEB, DONEB was still low when the next PB came
   at ss_cold, so every second conversion was lost (clkgen_phases, ss_cold:
@@ -53,18 +57,19 @@ VZ + VDD to VSS, and the replicas need neither rails nor inputs.
 3. Figures
 ----------
 
-The table gives clkgen_phases (tt, ss_cold, ff_hot) and the crossings run by
-benches/crossings.py, in ns after the rising CLK edge, with the bootstraps of
-V_B, one input, R0 and R1 as real loads. The calibration cycle (ZERO high)
-gives the same times within 10 ps at every corner.
+The table gives clkgen_phases at the three corners on commit 56870db and the
+crossings run by benches/crossings.py on commit a50077d, whose REF timer had
+no resistor (REF 0.42 ns at tt), in ns after the rising CLK edge, with the
+bootstraps of V_B, one input, R0 and R1 as real loads. The calibration cycle
+(ZERO high) gives the same times within 10 ps at every corner.
 
 ============ ======== ========= ========= ======== ========== ========= ==========
 Corner       TRKG     REF width LAT       LAT to   conversion track     power (mW)
              falls                        reset
 ============ ======== ========= ========= ======== ========== ========= ==========
-tt           0.158    0.418     1.340     0.789    2.129      1.882     0.84
-ss_cold      0.256    0.663     2.164     1.260    3.424      0.585     0.65
-ff_hot       0.121    0.308     0.969     0.637    1.606      2.415     1.08
+tt           0.158    0.588     1.510     0.695    2.205      1.805     0.84
+ss_cold      0.257    0.895     2.396     1.173    3.569      0.442     0.65
+ff_hot       0.121    0.443     1.105     0.534    1.638      2.383     1.09
 ss_hot_low                                1.308    3.453      0.550
 ff_hot_low                                0.856    2.182      1.841
 ff_cold_low                               0.767    2.104      1.928
@@ -74,7 +79,7 @@ ff_hot_wcs                                0.645    1.663      2.357
 
 At tt, ff_hot and the fast crossings the conversion ends within 2.2 ns and the
 track lasts 1.8 ns or more. At ss_cold and ss at 1.08 V and 125 C the
-conversion takes 3.3 to 3.5 ns and leaves 0.55 to 0.73 ns of track, against
+conversion takes 3.3 to 3.6 ns and leaves 0.44 to 0.73 ns of track, against
 the budget of 2.2 ns and 1.8 ns. Most of the excess is the margin after LAT,
 which must cover the latch's decision of 0.1 mV (about 1.0 ns at ss_cold,
 latch_decide), and gate delays of about 0.1 ns each on the way to REF and BST.

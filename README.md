@@ -48,9 +48,42 @@ sim` runs outside CI on the commit named.
 | Calibration cycles | at most 100 | 48 | | | adc_ramp, same run |
 | Power, fine window (mW) | at most 4.6 | 2.42 | | | adc_ramp, same run |
 | CPU per whole-core cycle (s) | 12 at tt | 34 | | | adc_ramp, same run, machine shared with seven other runs |
+| CPU per whole-core cycle (s), points accepted and rejected, Newton iterations | | 32.4, 337, 122, 1,689 | | | adc_sine sample 2, CI run |
+| Power, fine window (mW), sine | | 2.66 | | | adc_sine sample 2, CI run |
 
-The bank's threshold errors, the sine and the CI time are given in
-section "CI run" below.
+The bank's threshold errors, the sine and the CI time are given in the
+next section.
+
+### CI run
+
+The CI run of commit f08268e (`.ci/run` on a clean clone with an empty HOME)
+ended SIGNOFF OPEN: every failing row is on the pending list. Its wall time
+was 5,479 s (91 minutes), against the specification's aim of 30 minutes and the
+plan's expectation of about 60 minutes on 8 cores. The time is set by the
+bank (nine runs of about 75 whole-core cycles, 40 minutes each with eight
+runs sharing the machine) and the two sine runs (about 71 cycles each), and
+it would double if the six whole-core ramps ran to their end (about 183
+cycles each); that is why adc_ramp is stopped at 15 minutes. The longest
+single runs were the bank samples and the second sine run, about 40 minutes
+each. The sine's first mismatch sample gave no value: its operating point
+failed ('Transient op failed, timestep too small'), which is open.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Parametric gain (V/V) | at least 1.8 | 2.41 | 1.85 | 2.30 |
+| Largest trim step (mV) | at most 2.5 | 2.20 | 1.45 | 2.46 |
+| Worst fine threshold error, three samples (LSB) | at most 0.4 | 0.88, 1.11, 0.88 | 1.14, 1.14, 1.14 | 1.25, 1.49, 1.16 |
+| Worst coarse threshold error (LSB) | at most 0.3 | 0.29, 0.32, 0.34 | 1.14, 0.76, 1.14 | 0.36, 0.41, 0.32 |
+| Offset sigma before trim (mV) | at most 4 (stretch) | 7.9, 5.2, 5.0 | 17.9, 17.9, 16.7 | 9.9, 7.6, 7.3 |
+| V_B loop phase margin (deg) | at least 45 | 66.2 | 72.3 | 71.2 |
+| V_B start-up error (mV) | at most 5 | 0.00005 | 0.008 | 0.00003 |
+| Near-Nyquist sine, worst code error, two samples (LSB) | at most 1 | no value, 1 | | |
+
+The threshold errors are the next piece of work: a pattern of +0.5 to
++0.8 LSB below comparator 8 and -0.3 to -0.8 LSB above it appears in the fine
+window only, on top of the known errors at comparators 6 and 10. At ss_cold
+the short track leaves part of the last conversion on G, and most bisections
+end at the same error.
 
 The self-timed clock generator converts at every corner, but at ss_cold the
 conversion takes 3.6 ns, because the completion margin must cover the latch's

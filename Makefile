@@ -52,13 +52,9 @@ generated:
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-# The whole ADC at one corner: calibration, then a ramp across the window.
-# The run takes longer than the limit CI gives the bench, so it runs from a
-# copy of the configuration with a longer one.
+# The whole ADC at one corner: calibration, then a ramp across the window
 sim: cosim
-	mkdir -p $(BUILD)
-	sed 's/^minutes = 15$$/minutes = 240/' $(CONFIG) > $(BUILD)/sim.toml
-	signoff sim $(BUILD)/sim.toml adc_ramp --corner $(CORNER) --at window=$(RANGE)
+	signoff sim $(CONFIG) adc_ramp --corner $(CORNER) --at window=$(RANGE)
 
 # Fifteen slices under the mismatch of draw SEED: trims, thresholds before and after.
 cal: cosim

@@ -83,3 +83,60 @@ after the half step), and one coarse threshold 0.047 LSB apart. The bank's
 bisection cannot resolve the 0.02 LSB asked for, and a comparator whose
 residual sits at a trim boundary flips with the numerics. That comparison
 stays open.
+
+4. Where the time goes
+----------------------
+
+The whole core was run from its operating point to 35 ns at tt (about 8.75
+cycles, the same netlist, options and fixture as adc_ramp, outside CI) under
+``perf``. Of 268 s of transient, 241 s were spent loading the matrix, and the
+PSP model's evaluation alone took 54 % of all samples (70 % with its Jacobian
+loads and the maths library). KLU's factor and solve took 16 s. The cost is
+therefore the device count times the Newton iterations, about 10 us for each,
+and only fewer iterations can lower it.
+
+The run gave 317 accepted and 120 rejected points and 1,638 iterations per
+cycle. The accepted points of one cycle (22 to 26 ns) fall as given in the
+next table, by the node whose slope changed most at each point.
+
+======================================== ==========
+Nodes                                    Points
+======================================== ==========
+boost lines (replica BRL, slices' BSTL)  82
+clock generator, other nodes             83
+bootstrap drivers                        67
+clock input (pin, core buffer)           40
+slices, other nodes                      32
+other                                    34
+======================================== ==========
+
+The largest single item is the fall of the boost line at the start of the
+track phase. The varactor channels fill again from their source and drain
+ends, and the NQS model (rfmode = 1, five collocation points in the kit's
+model card) needs 53 steps shorter than 1 ps for it in every cycle. Its rise
+at the boost costs no such burst, because the channel empties smoothly.
+
+Three changes were tried on the 27 ns run against the settings in use
+(2,130 accepted points, 11,023 iterations):
+
+=============================================== ========== ==========
+Change                                          Points     Iterations
+=============================================== ========== ==========
+vntol = 1e-5                                    2,128      10,938
+vntol = 1e-5, abstol = 1e-10                    2,148      10,809
+itl4 = 30                                       2,130      11,023
+newtrunc                                        2,130      11,023
+BST pull-down 4 um instead of 1 um              2,060      10,751
+boost-line pull-down 0.5 um instead of 2 um     2,202      11,422
+=============================================== ========== ==========
+
+None gains more than 3 %. A slower boost-line fall makes the burst longer,
+not smaller. The per-cycle figures at the other corners, from 35 ns runs of
+the same kind, are 27.6 s at ss_cold (306 accepted, 100 rejected points,
+1,508 iterations) and 26.4 s at ff_hot (283, 111 and 1,471).
+
+The budget of 12 s a cycle stays missed after three attempts (the settings
+of section 3, the self-timed clock generator with KLU, and this search). The
+whole-core ramp is therefore given the time it needs instead: about 183
+cycles at 27 to 34 s, up to about 105 minutes a run, so adc_ramp's limit is
+150 minutes and CI's wall time follows the six ramps.

@@ -15,7 +15,7 @@ RANGE   ?= 0
 SEED    ?= 1
 CONFIG  := signoff/eucwin.toml
 
-.PHONY: all cosim generated test sim cal signoff clean
+.PHONY: all cosim generated test sim cal settings signoff clean
 
 all: cosim generated test
 
@@ -60,6 +60,22 @@ sim: cosim
 cal: cosim
 	signoff sim $(CONFIG) bank --corner $(CORNER) --samples 2 --seed $(SEED)
 	cat build/signoff/eucwin.sim.bank/spec/bank/*/bank_table.txt
+
+# The bank's thresholds with the trims held, under the simulator options in use
+# and under the former ones (no KLU, 10 Gohm shunts), at tt with two mismatch draws.
+OLD_OPTIONS := method=gear reltol=2e-4 trtol=10 xtrtol=10 rshunt=1e10
+RUNS        := spec/settings_check
+
+settings: cosim
+	mkdir -p $(BUILD)
+	sed 's/^options = .*/options = "$(OLD_OPTIONS)"/' $(CONFIG) > $(BUILD)/settings_old.toml
+	signoff sim $(CONFIG) settings_check --corner tt --samples 2
+	signoff sim $(BUILD)/settings_old.toml settings_check --corner tt --samples 2
+	for sample in 1 2; do \
+	    $(PYTHON) benches/settings_compare.py \
+	        build/signoff/settings_old.sim.settings_check/$(RUNS)/tt_sample_$$sample/thresholds.txt \
+	        build/signoff/eucwin.sim.settings_check/$(RUNS)/tt_sample_$$sample/thresholds.txt || exit 1; \
+	done
 
 signoff: cosim
 	signoff run $(CONFIG)

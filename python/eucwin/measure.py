@@ -369,6 +369,36 @@ def simulation_cost(log: Union[str, Path], cycles: float) -> dict[str, float]:
     return {key: value / cycles for key, value in found.items()}
 
 
+def read_thresholds(path: Union[str, Path]) -> np.ndarray:
+    """The fifteen thresholds, comparator 1 first, of a 'comparator threshold_v' table."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no threshold table {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0] != ["comparator", "threshold_v"]:
+        raise MeasureError(f"{path}: the first line must be 'comparator threshold_v'")
+    values: dict[int, float] = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 2 or not fields[0].isdigit() or not _numeric(fields[1]):
+            raise MeasureError(f"{path}, line {number}: expected a comparator number and a voltage")
+        comparator, value = int(fields[0]), float(fields[1])
+        if comparator in values or not 1 <= comparator <= COMPARATORS or not math.isfinite(value):
+            raise MeasureError(f"{path}, line {number}: comparator {comparator} repeated, out of range or not finite")
+        values[comparator] = value
+    if len(values) != COMPARATORS:
+        raise MeasureError(f"{path}: {len(values)} comparators, {COMPARATORS} expected")
+    return np.array([values[k] for k in range(1, COMPARATORS + 1)])
+
+
+def threshold_shifts(reference: Iterable[float], other: Iterable[float], window: Union[str, float]) -> np.ndarray:
+    """Each threshold of other minus the same one of reference, in LSB."""
+    first = _finite_array(reference, "thresholds")
+    second = _finite_array(other, "thresholds")
+    if first.shape != second.shape:
+        raise MeasureError(f"{first.size} and {second.size} thresholds cannot be compared")
+    return (second - first) / _lsb(window)
+
+
 def logic_levels(volts: Iterable[float], vdd: float, margin: float = 0.3) -> np.ndarray:
     """0/1 from node voltages, refusing any between margin and 1 - margin of vdd."""
     values = _finite_array(volts, "voltages")

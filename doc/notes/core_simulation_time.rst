@@ -81,8 +81,17 @@ fine and coarse thresholds of each sample, except comparator 14, whose last
 trim vote went the other way in both samples (one trim step, 0.19 and 0.49 LSB
 after the half step), and one coarse threshold 0.047 LSB apart. The bank's
 bisection cannot resolve the 0.02 LSB asked for, and a comparator whose
-residual sits at a trim boundary flips with the numerics. That comparison
-stays open.
+residual sits at a trim boundary flips with the numerics.
+
+``make settings`` therefore runs settings_check, the bank's deck with every
+trim held at zero and the fifteen fine thresholds bisected to 0.02 mV (0.002
+LSB), under both settings at tt with the two mismatch draws. In draw 1, eleven
+thresholds are equal to the last digit, three move by 0.001 to 0.020 LSB and
+comparator 15 moves by -0.039 LSB. In draw 2, fourteen are equal and
+comparator 7 moves by +0.010 LSB. Every difference equals the step of the
+bisection at one of its steps (100 mV / 2^n with n from 8 to 13), as if the
+two searches made the same decisions but one. The check of 0.02 LSB is missed
+by comparator 15 of draw 1, whose search differed at its eighth step.
 
 4. Where the time goes
 ----------------------

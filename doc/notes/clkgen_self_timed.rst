@@ -84,3 +84,32 @@ the budget of 2.2 ns and 1.8 ns. Most of the excess is the margin after LAT,
 which must cover the latch's decision of 0.1 mV (about 1.0 ns at ss_cold,
 latch_decide), and gate delays of about 0.1 ns each on the way to REF and BST.
 A faster latch is the open fix, and the ss_cold rows stay pending until then.
+
+4. Slice at the crossings
+-------------------------
+
+slice_gain and mpa_gain were run at the five crossings with
+``python3 benches/crossings.py slice_gain mpa_gain`` on commit c0edbc9. The
+next table gives the slice's figures (slice_gain) beside the varactor stage
+alone (mpa_gain, gain to the latch).
+
+============ ========= ========== ========= ======== ========= ========== ===========
+Crossing     gain      trim step  monotonic off rail LAT to    G at latch varactor
+             (slice)   (mV)                          reset(ns) (V)        gain
+============ ========= ========== ========= ======== ========= ========== ===========
+ss_hot_low   1.36      1.45       yes       1        1.08      1.43       2.23
+ff_hot_low   2.20      2.90       no        0        0.71      1.22       2.18
+ff_cold_low  2.47      3.16       no        0        0.66      1.15       2.49
+ss_cold_bcs  1.10      1.45       yes       2        1.06      1.56       2.39
+ff_hot_wcs   2.36      2.20       no        0        0.56      1.19       2.49
+============ ========= ========== ========= ======== ========= ========== ===========
+
+The varactor stage keeps a gain of 2.2 to 2.5 at every crossing, but the
+slice falls to 1.36 and 1.10 at the two slow ones. There the conversion
+leaves 0.55 and 0.73 ns of track (section 3), G is not reset before the next
+sample and enters the latch at 1.43 to 1.56 V, and two decisions of the
+slow-cold run ended between the rails. Both follow from the long conversion
+and close with it. At the three fast crossings the trim is not monotonic
+across the sign step and its step reaches 2.90 and 3.16 mV at 1.08 V, above
+the specification's 2.5 mV. Neither the gain nor the trim miss is mended in
+this landing, and both stand in the pending list under crossing_runs.

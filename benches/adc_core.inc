@@ -18,3 +18,17 @@ CD0 d0 0 10f
 CD1 d1 0 10f
 CD2 d2 0 10f
 CD3 d3 0 10f
+
+* ---------------------------------------------------------------- operating point
+* The operating point is taken with CLK low. TRKG is set high because the
+* conversion state also solves the DC equations, with the replica comparator
+* resting at its metastable balance, and gmin stepping follows it until the
+* branch ends. The mode masters float while CLK is low, so they get the
+* levels that a CLK-high phase leaves with the pins as they are at t = 0
+* (ZERO and SHORT low).
+.ic v(xcore.trkg)={vdd}
+.ic v(xcore.xclk.rgm)={vdd*(1-rangebit)} v(xcore.xclk.zrm)={vdd} v(xcore.xclk.shm)={vdd}
+
+* A gmin step may take 200 Newton iterations, not 50: the first mismatch
+* sample of adc_sine needs more in one step at tt.
+.option itl2=200

@@ -29,6 +29,6 @@ CD3 d3 0 10f
 .ic v(xcore.trkg)={vdd}
 .ic v(xcore.xclk.rgm)={vdd*(1-rangebit)} v(xcore.xclk.zrm)={vdd} v(xcore.xclk.shm)={vdd}
 
-* A gmin step may take 200 Newton iterations, not 50: the first mismatch
-* sample of adc_sine needs more in one step at tt.
+* A gmin step may take 200 Newton iterations, not 100, because the first
+* mismatch sample of adc_sine needs more in one step at tt.
 .option itl2=200

@@ -18,6 +18,12 @@ RINP  inps  inpc  100
 RINN  inns  innc  100
 
 * ---------------------------------------------------------------- analysis
+* Only what the measures and the post read is kept: the whole core's 9,000
+* vectors over a ramp take about 4 GB of memory a run.
+.save v(inpc) v(innc) v(xcore.trkg) v(done) v(d0) v(d1) v(d2) v(d3)
++ v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7)
++ v(cmp8) v(cmp9) v(cmp10) v(cmp11) v(cmp12) v(cmp13) v(cmp14)
++ i(VSUP) i(VREFS)
 .tran 100p {tstart+(nsamp+1)*tck}
 .meas tran t_done  when v(done)={vdd/2} rise=1
 .meas tran cal_cycles param='floor((t_done-trst)/tck+0.5)'

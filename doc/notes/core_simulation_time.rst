@@ -149,3 +149,15 @@ of section 3, the self-timed clock generator with KLU, and this search). The
 whole-core ramp is therefore given the time it needs instead: about 183
 cycles at 27 to 34 s, up to about 105 minutes a run, so adc_ramp's limit is
 150 minutes and CI's wall time follows the six ramps.
+
+5. Memory
+---------
+
+In the CI run of d66a2e0 the ss_cold ramp in the fine window was stopped by
+the kernel's out-of-memory killer after 77 minutes: without a ``.save`` line
+ngspice keeps all of the core's 8,952 vectors at every time point, about
+4 GB for a ramp, and six ramps with two other runs filled the machine's
+24 GB. adc_ramp and adc_sine now save only the 23 node voltages that the
+post reads and the two supply currents of the power measure. A 27 ns run at
+tt with and without the line gave byte-identical waveform files, the same
+2,140 accepted points and 11,107 iterations.

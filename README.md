@@ -103,10 +103,14 @@ Set-up and the ADC at the typical corner:
 `make sim` runs the whole ADC on transistors with the calibration controller
 acting, then a ramp of 0.125 LSB a sample across the window that RANGE selects
 (0 fine, 1 coarse), at CORNER (tt, ss_cold or ff_hot). It takes about 183
-cycles at 20 to 35 s of CPU each, 60 to 105 minutes. `make cal SEED=n` runs the bank of fifteen slices under two
+cycles at 27 to 34 s of CPU each, 85 to 105 minutes. `make cal SEED=n` runs the bank of fifteen slices under two
 mismatch draws from seed n and prints, for each comparator, its offset before
 calibration, its trim and its threshold errors after calibration in both
 windows.
+
+`make settings` runs the bank's deck with every trim held at zero under the
+simulator options in use and under the former ones (no KLU, 10 Gohm shunts),
+and prints how far each fine threshold moved between them.
 
 The tests of the measurement code, after installing what they import
 (numpy and pytest, from PyPI):

@@ -156,6 +156,11 @@ stepping (sine_run1). The transients were then stopped at the bench's
 70-minute limit with 10.5 minutes of CPU each, because a CI run held all
 eight cores at a higher priority, so that run gave no figures.
 
+The CI run of d66a2e0, which has the fix, converged both samples of adc_sine
+and measured a worst code error of 1 LSB, 48 calibration cycles and 2.66 mW
+in each. All six adc_ramp runs converged there, at ff_hot through source
+stepping after both gmin methods failed.
+
 7. Open points
 --------------
 

@@ -31,68 +31,61 @@ offsets through a signed 5-bit load-capacitor trim in each latch.
 
 Every figure is from the schematic (no layout is drawn yet). The limits are
 the specification's. The runs are named in the last column: *CI run* is
-`.ci/run` on a clean clone of commit f08268e, the other runs are `signoff
+`.ci/run` on a clean clone of commit d66a2e0, the other runs are `signoff
 sim` runs outside CI on the commit named.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Parametric gain (V/V) | at least 1.8 | 2.41 | 1.85 | 2.30 | slice_gain, c176f18 (tt, ss_cold) and 56870db (ff_hot) |
-| Largest trim step (mV) | at most 2.5 | 2.20 | 1.45 | 2.46 | slice_gain, same runs |
-| V_B shift, fifteen slices' charge and 20 uA (mV) | at most 10 | 0.69 | 1.17 | 2.55 | bias_loop, 82bb267 |
-| V_B loop phase margin (deg) | at least 45 | 66.2 | 72.3 | 71.2 | bias_loop, 82bb267 |
-| V_B start-up error (mV) | at most 5 | 0.00004 | 0.008 | 0.00004 | bias_startup, 82bb267 |
+| Parametric gain (V/V) | at least 1.8 | 2.41 | 1.85 | 2.30 | slice_gain, CI run |
+| Largest trim step (mV) | at most 2.5 | 2.20 | 1.45 | 2.46 | slice_gain, CI run |
+| V_B shift, fifteen slices' charge and 20 uA (mV) | at most 10 | 0.69 | 1.18 | 2.55 | bias_loop, CI run |
+| V_B loop phase margin (deg) | at least 45 | 66.2 | 72.3 | 71.2 | bias_loop, CI run |
+| V_B start-up error (mV) | at most 5 | 0.00005 | 0.008 | 0.00003 | bias_startup, CI run |
 | Conversion, rising edge to track (ns) | at most 2.2 | 2.21 | 3.57 | 1.64 | clkgen_phases, 56870db |
 | Track (ns) | at least 1.8 | 1.81 | 0.44 | 2.38 | clkgen_phases, 56870db |
-| Latch edge to G reset (ns) | | 0.70 | 1.17 | 0.53 | clkgen_phases, 56870db |
-| Ramp, fine window: missing codes, bubbles, code error | 0, 0, 1 | 0, 0, 1 | | | adc_ramp, working tree before a50077d (REF 0.42 ns) |
-| Calibration cycles | at most 100 | 48 | | | adc_ramp, same run |
-| Power, fine window (mW) | at most 4.6 | 2.42 | | | adc_ramp, same run |
-| CPU per whole-core cycle (s) | 12 at tt | 34 | | | adc_ramp, same run, machine shared with seven other runs |
-| CPU per whole-core cycle (s), points accepted and rejected, Newton iterations | | 32.4, 337, 122, 1,689 | | | adc_sine sample 2, CI run |
-| Power, fine window (mW), sine | | 2.66 | | | adc_sine sample 2, CI run |
+| Latch edge to G reset (ns) | | 0.68 | 1.05 | 0.56 | slice_gain, CI run |
+| Fine ramp: missing codes, bubbles, worst code error | 0, 0, 1 | 0, 0, 1 | no value | 2, 1, 2 | adc_ramp, CI run |
+| Coarse ramp: missing codes, bubbles, worst code error | 0, 0, 1 | 0, 0, 1 | 2, 0, 2 | 0, 0, 1 | adc_ramp, CI run |
+| Worst ramp threshold error, fine and coarse (LSB) | | 0.88, 0.26 | no value | 1.12, 0.28 | adc_ramp, CI run |
+| Calibration cycles, fine and coarse | at most 100 | 48, 48 | no value, 48 | 48, 48 | adc_ramp, CI run |
+| Power, fine window (mW) | at most 4.6 | 2.43 | | | adc_ramp, CI run |
+| CPU per whole-core cycle (s), fine and coarse | 12 at tt, 15 at ss_cold | 31.9, 32.1 | no value, 32.1 | 26.8, 27.6 | adc_ramp, CI run, every core busy |
+| Near-Nyquist sine, worst code error, two samples (LSB) | at most 1 | 1, 1 | | | adc_sine, CI run |
+| Power, fine window, sine (mW) | | 2.66, 2.66 | | | adc_sine, CI run |
 
-The bank's threshold errors, the sine and the CI time are given in the
-next section.
+The ss_cold ramp in the fine window was killed by the kernel for lack of
+memory in the CI run (each whole-core run then kept all of its 8,952 vectors,
+about 4 GB). The decks now keep only what they read; that run is repeated
+outside CI below.
 
 ### CI run
 
-The CI run of commit f08268e (`.ci/run` on a clean clone with an empty HOME)
+The CI run of commit d66a2e0 (`.ci/run` on a clean clone with an empty HOME)
 ended SIGNOFF OPEN: every failing row is on the pending list. Its wall time
-was 5,479 s (91 minutes), against the specification's aim of 30 minutes and the
-plan's expectation of about 60 minutes on 8 cores. The time is set by the
-bank (nine runs of about 75 whole-core cycles, 40 minutes each with eight
-runs sharing the machine) and the two sine runs (about 71 cycles each), and
-it would double if the six whole-core ramps ran to their end (about 183
-cycles each); that is why adc_ramp is stopped at 15 minutes. The longest
-single runs were the bank samples and the second sine run, about 40 minutes
-each. The sine's first mismatch sample gave no value: its operating point
-failed ('Transient op failed, timestep too small'), which is open.
+was 7,922 s (132 minutes), against the specification's aim of 30 minutes and
+the plan's expectation of about 60 minutes on 8 cores. The six whole-core
+ramps set it: each runs about 183 cycles at 27 to 32 s of CPU with every core
+busy, 85 to 100 minutes, after the nine bank runs of about 40 minutes that
+held the cores first. A cycle costs 2.2 to 2.7 times the plan's 12 s, because
+PSP evaluation takes 70 % of the CPU and the drivers' edges set about 320
+accepted and 120 rejected time points a cycle (design note on the whole-core
+simulation time). The longest single runs were the ramps at tt, about 100
+minutes each.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Parametric gain (V/V) | at least 1.8 | 2.41 | 1.85 | 2.30 |
-| Largest trim step (mV) | at most 2.5 | 2.20 | 1.45 | 2.46 |
 | Worst fine threshold error, three samples (LSB) | at most 0.4 | 0.88, 1.11, 0.88 | 1.14, 1.14, 1.14 | 1.25, 1.49, 1.16 |
 | Worst coarse threshold error (LSB) | at most 0.3 | 0.29, 0.32, 0.34 | 1.14, 0.76, 1.14 | 0.36, 0.41, 0.32 |
-| Offset sigma before trim (mV) | at most 4 (stretch) | 7.9, 5.2, 5.0 | 17.9, 17.9, 16.7 | 9.9, 7.6, 7.3 |
-| V_B loop phase margin (deg) | at least 45 | 66.2 | 72.3 | 71.2 |
-| V_B start-up error (mV) | at most 5 | 0.00005 | 0.008 | 0.00003 |
-| Near-Nyquist sine, worst code error, two samples (LSB) | at most 1 | no value, 1 | | |
 
-The threshold errors are the next piece of work: a pattern of +0.5 to
-+0.8 LSB below comparator 8 and -0.3 to -0.8 LSB above it appears in the fine
-window only, on top of the known errors at comparators 6 and 10. At ss_cold
-the short track leaves part of the last conversion on G, and most bisections
-end at the same error.
-
-The self-timed clock generator converts at every corner, but at ss_cold the
-conversion takes 3.6 ns, because the completion margin must cover the latch's
-decision of 0.1 mV (about 1.0 ns there), so the track is short and five
-bisection decisions of slice_gain were read between the rails. The whole-core
-ramp finishes outside CI (about 105 minutes at tt on a shared machine) but six
-of them do not fit CI's time beside the bank, so adc_ramp is stopped at 15
-minutes in CI and its rows stay pending. Every open item is listed with its
-reason in `signoff/pending`, which CI prints.
+The threshold errors are the next piece of work. The fine-window pattern of
+the bank (+0.5 to +0.8 LSB below comparator 8, -0.3 to -0.8 LSB above it,
+largest at comparators 6 and 10) appears in the ramp without mismatch too:
+at ff_hot comparator 6 sits at +1.12 LSB and meets comparator 7, and
+comparator 10 at -1.01 LSB meets comparator 9, which makes the two missing
+codes. At ss_cold the conversion takes 3.6 ns, because the completion margin
+must cover the latch's decision of 0.1 mV (about 1.0 ns there), so the track
+is 0.44 ns and part of the last sample stays on G. Every open item is listed
+with its reason in `signoff/pending`, which CI prints.
 
 ## Use
 

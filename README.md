@@ -65,12 +65,12 @@ ended SIGNOFF OPEN: every failing row is on the pending list. Its wall time
 was 7,922 s (132 minutes), against the specification's aim of 30 minutes and
 the plan's expectation of about 60 minutes on 8 cores. The six whole-core
 ramps set it: each runs about 183 cycles at 27 to 32 s of CPU with every core
-busy, 85 to 100 minutes, after the nine bank runs of about 40 minutes that
-held the cores first. A cycle costs 2.2 to 2.7 times the plan's 12 s, because
+busy, 81 to 97 minutes, after eight of the nine bank runs (29 to 34 minutes
+each) had held the cores first. A cycle costs 2.2 to 2.7 times the plan's 12 s, because
 PSP evaluation takes 70 % of the CPU and the drivers' edges set about 320
 accepted and 120 rejected time points a cycle (design note on the whole-core
-simulation time). The longest single runs were the ramps at tt, about 100
-minutes each.
+simulation time). The longest single runs were the ramps at tt and the
+coarse ramp at ss_cold, 97 minutes each.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

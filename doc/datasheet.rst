@@ -148,45 +148,52 @@ self-timed phases need, and the encoder (178 against 150).
 5. Characteristics
 ==================
 
-The figures below are from the schematic; the limits are the
-specification's. The bank figures come from the CI run of commit f08268e and
-list the mismatch samples of each corner; the others name their run, a
-`signoff sim` run outside CI on the commit given.
+The figures below are from the schematic, and the limits are the
+specification's. Those marked CI run come from `.ci/run` on a clean clone of
+commit d66a2e0, with the bank's mismatch samples listed for each corner. The
+others name their run, a `signoff sim` run outside CI on the commit given.
 
 ================================= ============ ============== ============== ============== ===================
 Figure                            Limit        tt             ss_cold        ff_hot         Run
 ================================= ============ ============== ============== ============== ===================
-parametric gain (V/V)             >= 1.8       2.41           1.85           2.30           slice_gain, c176f18
-largest trim step (mV)            <= 2.5       2.20           1.45           2.46           slice_gain, c176f18
-trim range (mV)                                -28.1 / +28.1  -22.5 / +22.5  -32.0 / +34.3  slice_gain, c176f18
-fine threshold error (LSB)        <= 0.4       0.88, 1.11,    1.14, 1.14,    1.25, 1.49     bank, CI run
-                                               0.88           1.14
-coarse threshold error (LSB)      <= 0.3       0.29, 0.32,    1.14, 0.76,    0.36, 0.41     bank, CI run
-                                               0.34           1.14
-offset sigma before trim (mV)     <= 4         7.9, 5.2, 5.0  17.9, 17.9,    9.9, 7.6       bank, CI run
+parametric gain (V/V)             >= 1.8       2.41           1.85           2.30           slice_gain, CI run
+largest trim step (mV)            <= 2.5       2.20           1.45           2.46           slice_gain, CI run
+trim range (mV)                                -28.1 / +28.1  -22.5 / +22.5  -31.7 / +34.3  slice_gain, CI run
+fine threshold error (LSB)        <= 0.4       0.88, 1.11,    1.14, 1.14,    1.25, 1.49,    bank, CI run
+                                               0.88           1.14           1.16
+coarse threshold error (LSB)      <= 0.3       0.29, 0.32,    1.14, 0.76,    0.36, 0.41,    bank, CI run
+                                               0.34           1.14           0.32
+offset sigma before trim (mV)     <= 4         7.9, 5.2, 5.0  17.9, 17.9,    9.9, 7.6, 7.3  bank, CI run
                                   (stretch)                   16.7
 conversion, edge to track (ns)    <= 2.2       2.21           3.57           1.64           clkgen_phases,
                                                                                             56870db
 track (ns)                        >= 1.8       1.81           0.44           2.38           clkgen_phases,
                                                                                             56870db
-V_B shift under full load (mV)    <= 10        0.69           1.17           2.55           bias_loop, 82bb267
-V_B loop phase margin (deg)       >= 45        66.2           72.3           71.2           bias_loop, 82bb267
-V_B start-up error (mV)           <= 5         0.00004        0.008          0.00004        bias_startup,
-                                                                                            82bb267
-ramp, fine: missing codes,        0, 0, 1      0, 0, 1                                      adc_ramp, see below
+V_B shift under full load (mV)    <= 10        0.69           1.18           2.55           bias_loop, CI run
+V_B loop phase margin (deg)       >= 45        66.2           72.3           71.2           bias_loop, CI run
+V_B start-up error (mV)           <= 5         0.00005        0.008          0.00003        bias_startup, CI run
+fine ramp: missing codes,         0, 0, 1      0, 0, 1        no value       2, 1, 2        adc_ramp, CI run
 bubbles, code error (LSB)
-calibration cycles                <= 100       48                                           adc_ramp, see below
-power, fine window (mW)           <= 4.6       2.42                                         adc_ramp, see below
+coarse ramp: missing codes,       0, 0, 1      0, 0, 1        2, 0, 2        0, 0, 1        adc_ramp, CI run
+bubbles, code error (LSB)
+ramp threshold error, fine and                 0.88, 0.26     no value       1.12, 0.28     adc_ramp, CI run
+coarse (LSB)
+calibration cycles, fine and      <= 100       48, 48         no value, 48   48, 48         adc_ramp, CI run
+coarse
+power, fine window (mW)           <= 4.6       2.43                                         adc_ramp, CI run
+sine, worst code error (LSB),     <= 1         1, 1                                         adc_sine, CI run
+two samples
 ================================= ============ ============== ============== ============== ===================
 
-The ramp figures come from one whole-core run at tt in the fine window outside
-CI, on the working tree just before commit a50077d, whose clock generator had
-a REF of 0.42 ns. Its first three sampling edges were read before the ramp
-began, so the thresholds were not placed from its codes. In CI the ramp is
-stopped at its time limit (section 6). At ss_cold the short track leaves the
-G nodes with part of the last conversion, and the bank's bisection there ends
-at the same error in most comparators, so its ss_cold figures measure that
-fault more than the thresholds.
+The ramps run without mismatch, so their threshold errors are the systematic
+part of the bank's. At ff_hot in the fine window comparator 6 sits at
++1.12 LSB and meets comparator 7, and comparator 10 at -1.01 LSB meets
+comparator 9, which makes the two missing codes. At ss_cold the short track
+leaves the G nodes with part of the last conversion, so the coarse ramp
+misses two codes there, and the bank's bisection ends at the same error in
+most comparators, so its ss_cold figures measure that fault more than the
+thresholds. The ss_cold ramp in the fine window was killed for memory in the
+CI run and has no value (section 6).
 
 6. Simulation
 =============
@@ -203,27 +210,30 @@ method stopped with 'timestep too small'. The varactors use the NQS model
 subcircuits compute when as, ad, ps and pd are left at zero, and estimated
 wire loads as cparasitic elements.
 
-The cost of a whole-core run is given below, from the adc_ramp run at tt
-named in section 5 (186 clock periods with the controller acting), on a
-machine that ran seven other simulations beside it, and from the first
-landing's figures for comparison (its CI sine run, and a 26 ns run with DC
-inputs for the rejected points and iterations).
+The cost of a whole-core run is given below, from the tt ramp of the CI run
+(eight runs sharing eight cores), against the first landing's figures (its CI
+sine run, and a 26 ns run with DC inputs for the rejected points and
+iterations).
 
 =================================== ============ ============ ==========
 Quantity                            This core    First core   Plan
 =================================== ============ ============ ==========
 PSP devices in eucwin_core          1,914        1,866        1,750
-CPU per cycle (s)                   34           32           12
-accepted time points per cycle      327          256          80
-rejected time points per cycle      132          95
-Newton iterations per cycle         1,679        1,270        360
+CPU per cycle (s)                   31.9         32           12
+accepted time points per cycle      323          256          80
+rejected time points per cycle      129          95
+Newton iterations per cycle         1,661        1,270        360
 =================================== ============ ============ ==========
 
-The drivers (clock generator, bootstraps, bias and reference network) set
-over nine tenths of the time points, and every looser time-step setting that
-was tried stopped with 'timestep too small' (design note on the whole-core
-simulation time). A whole-core ramp needs about 183 cycles, so six of them do
-not fit CI beside the bank, and adc_ramp is stopped in CI at 15 minutes.
+PSP evaluation takes 70 % of the CPU, and the drivers (clock generator,
+bootstraps, boost lines and the clock input) set nearly every time point.
+The varactors' channels filling again at the fall of the boost line alone
+take 53 steps shorter than 1 ps a cycle. No simulator setting that was tried
+gained more than 3 % without stopping on 'timestep too small' (design note on
+the whole-core simulation time). A ramp therefore takes 81 to 97 minutes, and
+adc_ramp's limit is 150 minutes. The whole-core decks save only the vectors
+their measures read: a ramp that kept all of them used about 4 GB, and one
+was killed for memory in the CI run of d66a2e0 when six ran at once.
 
 7. Open items
 =============

@@ -216,7 +216,7 @@ netlists, gave DR30 to DR34.
      - Phase generator with few edges, KLU, benches that spend no cycle they
        do not need.
      - adc_ramp's cost figures; the CI wall time.
-     - open
+     - open after three attempts (31.9 s at tt in the CI run of d66a2e0)
    * - DR22
      - medium
      - CI ran 24 sign-off jobs on 8 cores against wall-clock limits.
@@ -242,7 +242,8 @@ netlists, gave DR30 to DR34.
      - The bank's B halves never see the bus switches.
      - adc_ramp reads every threshold from its code transitions.
      - adc_ramp (ramp_threshold_error_lsb).
-     - open: the ramp does not finish in CI
+     - placed at tt and ff_hot in both windows (CI run of d66a2e0); not at
+       ss_cold
    * - DR26
      - medium
      - The stability bench had no loop gain, and start-up was judged against
@@ -256,7 +257,7 @@ netlists, gave DR30 to DR34.
      - adc_ramp's limit cannot hold its run.
      - A limit from the measured run, after DR21.
      - adc_ramp rows.
-     - open, with DR21
+     - fixed: 150 minutes against 81 to 97 measured
    * - DR28
      - medium
      - Offset sigma of 6 to 9 mV nears the end of the trim range.
@@ -301,7 +302,7 @@ netlists, gave DR30 to DR34.
      - The cost budget was set at tt only and cannot meet a 30-minute CI.
      - 12 s at tt and 15 s at ss_cold; CI time stated against the aim.
      - adc_ramp cost figures; README.
-     - open
+     - CI time stated (132 minutes); cost open with DR21
 
 5. Status
 =========
@@ -322,10 +323,12 @@ design notes. The open findings are explained below.
   2.46 mV at ff_hot (slice_gain), within the specification's 2.5 mV; at ff_hot
   the step from -1 to 0 is still -0.35 mV.
 * DR10 and DR21. The core has 1,914 devices and a whole-core cycle costs
-  34 s of CPU, 327 accepted and 132 rejected points and 1,679 Newton
-  iterations at tt (adc_ramp outside CI, on a machine shared with seven other
-  runs), against 12 s. The drivers set over nine tenths of the points (design
-  note on the whole-core simulation time).
+  31.9 s of CPU, 323 accepted and 129 rejected points and 1,661 Newton
+  iterations at tt (adc_ramp in the CI run of d66a2e0, every core busy),
+  against 12 s. PSP evaluation takes 70 % of the CPU and the drivers set
+  nearly every point. Settings, the self-timed clock generator with KLU, and
+  the search after a profile are the three attempts recorded in the design
+  note on the whole-core simulation time.
 * DR11 and DR20. The loop holds V_B 0.58 to 0.69 V above the varactor
   threshold and moves by at most 2.6 mV under fifteen slices' charge and a
   20 uA step at the three corners (bias_op, bias_loop).

@@ -148,7 +148,9 @@ The budget of 12 s a cycle stays missed after three attempts (the settings
 of section 3, the self-timed clock generator with KLU, and this search). The
 whole-core ramp is therefore given the time it needs instead: about 183
 cycles at 27 to 34 s, up to about 105 minutes a run, so adc_ramp's limit is
-150 minutes and CI's wall time follows the six ramps.
+150 minutes and CI's wall time follows the six ramps. In the CI run of
+d66a2e0 the ramps took 81 to 97 minutes at 26.8 to 32.1 s a cycle, and the
+whole run 132 minutes.
 
 5. Memory
 ---------

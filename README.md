@@ -96,7 +96,7 @@ Set-up and the ADC at the typical corner:
 `make sim` runs the whole ADC on transistors with the calibration controller
 acting, then a ramp of 0.125 LSB a sample across the window that RANGE selects
 (0 fine, 1 coarse), at CORNER (tt, ss_cold or ff_hot). It takes about 183
-cycles at 27 to 34 s of CPU each, 85 to 105 minutes. `make cal SEED=n` runs the bank of fifteen slices under two
+cycles at 27 to 32 s of CPU each, 81 to 97 minutes in CI. `make cal SEED=n` runs the bank of fifteen slices under two
 mismatch draws from seed n and prints, for each comparator, its offset before
 calibration, its trim and its threshold errors after calibration in both
 windows.

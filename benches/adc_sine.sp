@@ -19,7 +19,7 @@ RINN  inns  innc  100
 
 * ---------------------------------------------------------------- analysis
 * Only what the measures and the post read is kept: the whole core's 9,000
-* vectors over a ramp take about 4 GB of memory a run.
+* vectors over a whole-core run take gigabytes of memory.
 .save v(inpc) v(innc) v(xcore.trkg) v(done) v(d0) v(d1) v(d2) v(d3)
 + v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7)
 + v(cmp8) v(cmp9) v(cmp10) v(cmp11) v(cmp12) v(cmp13) v(cmp14)

@@ -52,9 +52,10 @@ generated:
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-# The whole ADC at one corner: calibration, then a ramp across the window
+# The whole ADC at one corner: calibration, then the specification's ramp of
+# 0.125 LSB a sample across the window (adc_ramp_full, about 97 minutes)
 sim: cosim
-	signoff sim $(CONFIG) adc_ramp --corner $(CORNER) --at window=$(RANGE)
+	signoff sim $(CONFIG) adc_ramp_full --corner $(CORNER) --at window=$(RANGE)
 
 # Fifteen slices under the mismatch of draw SEED: trims, thresholds before and after.
 cal: cosim

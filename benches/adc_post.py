@@ -18,7 +18,10 @@ from eucwin.sampling import fit_delay  # noqa: E402
 # register takes its code at the next rising clock edge.
 READ_BEFORE_NEXT = 50e-12
 READ_CODE = 5.0e-9
-RAMP_STEP_LSB = 0.125
+# The specification's ramp (adc_ramp_full); any other ramp is a screen
+# (adc_ramp in CI), whose figures carry the prefix screen_ so that no row
+# reads them as the specification's.
+SPEC_RAMP = (128, 0.125)
 WINDOWS = {0: "fine", 1: "coarse"}
 # The arrays follow the pins through their switches with a lag, so the codes
 # belong to the input a little before the TRKG edge. One delay for the whole
@@ -41,7 +44,11 @@ def main():
     folder = Path(sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     window = WINDOWS[int(float(os.environ.get("SIGNOFF_WINDOW", "0")))]
-    tck, count = 4e-9, 128 if kind == "ramp" else 16
+    tck, count, step, prefix = 4e-9, 16, None, ""
+    if kind == "ramp":
+        count = int(measure.printed_value(folder / "run.log", "ramp_samples"))
+        step = measure.printed_value(folder / "run.log", "ramp_step_lsb")
+        prefix = "" if (count, step) == SPEC_RAMP else "screen_"
     start = 2e-9 + (53 if kind == "ramp" else 54) * tck
     record = measure.read_wrdata(folder / "adc.txt")
 
@@ -62,14 +69,15 @@ def main():
     at_edge = measure.code_errors(pins(edges), codes, window)
     delay, errors = fit_delay(pins, edges, codes, window, DELAYS)
     inputs = pins(edges + delay)
-    print(f"aperture_delay_ps = {delay * 1e12:.0f}")
-    print(f"code_error_at_edge_max = {int(np.max(np.abs(at_edge)))}")
-    print(f"code_error_max = {int(np.max(np.abs(errors)))}")
-    print(f"code_error_rms_lsb = {float(np.sqrt(np.mean(errors ** 2))):.4f}")
-    print(f"bubbles = {measure.bubbles(words)}")
+    print(f"{prefix}aperture_delay_ps = {delay * 1e12:.0f}")
+    print(f"{prefix}code_error_at_edge_max = {int(np.max(np.abs(at_edge)))}")
+    print(f"{prefix}code_error_max = {int(np.max(np.abs(errors)))}")
+    print(f"{prefix}code_error_rms_lsb = {float(np.sqrt(np.mean(errors ** 2))):.4f}")
+    print(f"{prefix}bubbles = {measure.bubbles(words)}")
     if kind == "ramp":
-        print(f"missing_codes = {len(measure.missing_codes(codes))}")
-        widths = np.bincount(codes, minlength=16)[1:15] * RAMP_STEP_LSB
+        print(f"{prefix}missing_codes = {len(measure.missing_codes(codes))}")
+    if kind == "ramp" and not prefix:
+        widths = np.bincount(codes, minlength=16)[1:15] * step
         print(f"ramp_dnl_max_lsb = {float(np.max(np.abs(widths - 1.0))):.4f}")
         # Thresholds from the codes' first transitions; a code never reached leaves
         # them unplaced, which the missing-code figure already reports.

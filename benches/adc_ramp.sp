@@ -1,48 +1,12 @@
-eucwin whole ADC: calibration, then a 0.125 LSB per sample ramp across one window
+eucwin whole ADC: calibration, then a 1 LSB per sample screen across one window
 * ==============================================================================
-* adc_ramp.sp  Whole ADC on transistors, ramp across the window
+* adc_ramp.sp  Whole ADC on transistors: calibration and a screen ramp (CI)
 * ==============================================================================
+* The calibration of the row calibration_cycles, then 16 samples of 1 LSB
+* across the window that window selects, each in the middle of a code: every
+* code once, for the power row and a screen of codes and bubbles. About 70
+* cycles. The specification's 0.125 LSB ramp is adc_ramp_full (make sim).
 .param window=0
-.param tck=4n trst=11n rangebit={window}
-.param tstart={2n+53*tck} nsamp=128 step_lsb=0.125
-.param lsb={0.01*(1+3*window)}
-.param ta={tstart-2*tck} tb={tstart+(nsamp+2)*tck}
-.param va={lsb*(-8+step_lsb*((ta-tstart)/tck+0.5))}
-.param vb={lsb*(-8+step_lsb*((tb-tstart)/tck+0.5))}
-.include spice/eucwin_core.spice
-.include benches/adc_fixture.inc
-.include benches/adc_core.inc
-.include benches/adc_controller.inc
-
-* ---------------------------------------------------------------- input
-* sample n sees (n + 0.5)/8 LSB above the bottom of the window
-VINP  inps  0  PWL(0 {0.6+va/2} {ta} {0.6+va/2} {tb} {0.6+vb/2})
-VINN  inns  0  PWL(0 {0.6-va/2} {ta} {0.6-va/2} {tb} {0.6-vb/2})
-RINP  inps  inpc  100
-RINN  inns  innc  100
-
-* ---------------------------------------------------------------- analysis
-* Only what the measures and the post read is kept: the whole core's 9,000
-* vectors over a ramp take about 4 GB of memory a run.
-.save v(inpc) v(innc) v(xcore.trkg) v(done) v(d0) v(d1) v(d2) v(d3)
-+ v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7)
-+ v(cmp8) v(cmp9) v(cmp10) v(cmp11) v(cmp12) v(cmp13) v(cmp14)
-+ i(VSUP) i(VREFS)
-.tran 100p {tstart+(nsamp+1)*tck}
-.meas tran t_done  when v(done)={vdd/2} rise=1
-.meas tran cal_cycles param='floor((t_done-trst)/tck+0.5)'
-.meas tran i_vdd   avg i(VSUP)  from={tstart} to={tstart+nsamp*tck}
-.meas tran i_vref  avg i(VREFS) from={tstart} to={tstart+nsamp*tck}
-.meas tran power_mw param='(-i_vdd*vdd+abs(i_vref*0.32))*1e3'
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-rusage all
-wrdata adc.txt v(inpc) v(innc) v(xcore.trkg) v(done) v(d0) v(d1) v(d2) v(d3) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7) v(cmp8) v(cmp9) v(cmp10) v(cmp11) v(cmp12) v(cmp13) v(cmp14)
-* batch mode would run the .tran card again after this block
-quit
-.endc
+.param nsamp=16 step_lsb=1
+.include benches/adc_ramp.inc
 .end

@@ -163,3 +163,69 @@ ngspice keeps all of the core's 8,952 vectors at every time point, about
 post reads and the two supply currents of the power measure. A 27 ns run at
 tt with and without the line gave byte-identical waveform files, the same
 2,140 accepted points and 11,107 iterations.
+
+6. CI within its two hours
+--------------------------
+
+CI stops a landing after 7,200 s. The CI run of d66a2e0 took 7,922 s, and
+the landing was refused. The locked rows put the bank first, so its nine runs
+(three corners, three samples) take eight cores for 29 to 34 minutes, and
+the six ramps start only then and run 81 to 97 minutes each: about 130
+minutes before the last ramp ends, whatever the other benches do.
+
+Shorter runs were tried first. Each line below is a run of the whole core
+from its operating point, outside CI, with the options of the CI run and one
+change; iterations are compared at equal simulated time, because CPU seconds
+moved by up to 25 % with the machine's load.
+
+=================================================== ================================================
+Change                                              Result
+=================================================== ================================================
+trtol = 14 (27 ns tt and ff_hot, 60 ns at the       11 to 12 % fewer iterations; all converged.
+three corners)                                      settings_check against the former settings
+                                                    (tt, two draws): up to 0.049 LSB, against
+                                                    0.039 LSB with trtol = 10
+trtol = 20                                          22 % fewer at tt (27 ns), but the coarse run
+                                                    at ff_hot stopped with 'timestep too small'
+                                                    at 11.1 ns on a slice's boost line
+trtol = 30 or 50, reltol = 3e-4, chgtol = 1e-13     'timestep too small' within 13 ns
+or 1e-12, method = trap
+largest step 25 ps, 50 ps or 1 ns                   0 to 2.5 % more iterations
+clock as a smooth tanh of a sine, no breakpoints    2,074 accepted points against 2,140,
+                                                    the same iterations
+encoder and output register left out (a bound,      8 % less CPU, the same points
+not a design option)
+boost-line pull-down 4 um (and the replica's)       12 % more points
+boost-line pull-down 6 um                           'timestep too small' at 9.0 ns
+=================================================== ================================================
+
+In one cycle at tt (22 to 26 ns, 325 accepted points) the 0.22 ns of the
+boost line's fall take 76 points, 57 of them shorter than 1 ps: the internal
+nodes of the NQS varactors swing to about -9 V there while their channels
+fill. The last nanosecond before the next edge takes one point per 100 ps.
+None of these changes, alone or together, brings the bank and a ramp inside
+two hours with margin, and those that come near stop on the same boost line
+or move the thresholds by more than the former settings did.
+
+The bank's calibration was also tried with the controller built for one vote
+a trial (the RTL's VOTES = 1, five cycles less a trial): at tt, with the
+same two mismatch draws as the CI run, 5 of the 30 trims differed by one
+step from those of the seven-vote search, and with one vote after five
+cycles of latency (LATENCY = 5, 33 cycles in all) 1 of 30 at tt and none
+of 30 at ss_cold. The decisions after a trim change are therefore not the
+same from one conversion to the next, and even with equal trims the fine
+thresholds found after calibration differed by up to 0.23 LSB (comparator 3
+of draw 1, trim -1 in both), so the bisection depends on the history of the
+run. The bank keeps the product's seven votes; the finding belongs to the
+threshold work (design review DR19).
+
+So CI runs adc_ramp as the calibration, which the row calibration_cycles
+reads, and a screen of 16 samples of 1 LSB across the window, each in the
+middle of a code, for the power row and a check that every code appears
+without a bubble at every corner (about 70 cycles). Its post prints those
+figures with the prefix ``screen_``, so that no ramp row reads them. The
+specification's ramp of 0.125 LSB a sample is adc_ramp_full, run by
+``make sim`` (the two decks share benches/adc_ramp.inc; over the first
+12 ns at tt the new full deck gave a waveform file identical to the old
+deck's). The four ramp rows stand pending with the figures of the last full
+runs (CI run of d66a2e0).

@@ -369,6 +369,25 @@ def simulation_cost(log: Union[str, Path], cycles: float) -> dict[str, float]:
     return {key: value / cycles for key, value in found.items()}
 
 
+def printed_value(log: Union[str, Path], name: str) -> float:
+    """The number that an ngspice log prints once as 'name = number' (a .meas
+    result). A missing, repeated or non-numeric value raises MeasureError."""
+    path = Path(log)
+    if not path.is_file():
+        raise MeasureError(f"no ngspice log {path}")
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)")
+    found = [match.group(1) for line in path.read_text(errors="replace").splitlines()
+             if (match := pattern.match(line.strip()))]
+    if not found:
+        raise MeasureError(f"{path} prints no '{name} = number'")
+    for token in found:
+        if not _numeric(token) or not math.isfinite(float(token)):
+            raise MeasureError(f"{path}: {name} = {token} is not a finite number")
+    if len({float(token) for token in found}) > 1:
+        raise MeasureError(f"{path} prints {name} {len(found)} times with different values")
+    return float(found[0])
+
+
 def read_thresholds(path: Union[str, Path]) -> np.ndarray:
     """The fifteen thresholds, comparator 1 first, of a 'comparator threshold_v' table."""
     path = Path(path)

@@ -193,7 +193,8 @@ leaves the G nodes with part of the last conversion, so the coarse ramp
 misses two codes there, and the bank's bisection ends at the same error in
 most comparators, so its ss_cold figures measure that fault more than the
 thresholds. The ss_cold ramp in the fine window was killed for memory in the
-CI run and has no value (section 6).
+CI run and has no value (section 6). The ramp figures above come from the
+specification's ramp, which runs outside CI since then (section 6).
 
 6. Simulation
 =============
@@ -229,11 +230,17 @@ PSP evaluation takes 70 % of the CPU, and the drivers (clock generator,
 bootstraps, boost lines and the clock input) set nearly every time point.
 The varactors' channels filling again at the fall of the boost line alone
 take 53 steps shorter than 1 ps a cycle. No simulator setting that was tried
-gained more than 3 % without stopping on 'timestep too small' (design note on
-the whole-core simulation time). A ramp therefore takes 81 to 97 minutes, and
-adc_ramp's limit is 150 minutes. The whole-core decks save only the vectors
-their measures read: a ramp that kept all of them used about 4 GB, and one
-was killed for memory in the CI run of d66a2e0 when six ran at once.
+gained more than 3 % without stopping on 'timestep too small' or moving the
+thresholds (design note on the whole-core simulation time). The
+specification's ramp of 0.125 LSB a sample therefore takes 81 to 97 minutes a
+run (adc_ramp_full, ``make sim``). CI, which stops at two hours, runs the
+bank's nine runs first, so it cannot hold six such ramps after them: its
+adc_ramp runs the calibration and a screen of 16 samples of 1 LSB across the
+window (about 70 cycles), and the four ramp rows stand pending with the
+figures of the last full runs (CI run of d66a2e0, table above). The
+whole-core decks save only the vectors their measures read: a ramp that kept
+all of them used about 4 GB, and one was killed for memory in the CI run of
+d66a2e0 when six ran at once.
 
 7. Open items
 =============

@@ -216,7 +216,8 @@ netlists, gave DR30 to DR34.
      - Phase generator with few edges, KLU, benches that spend no cycle they
        do not need.
      - adc_ramp's cost figures; the CI wall time.
-     - open after three attempts (31.9 s at tt in the CI run of d66a2e0)
+     - open after three attempts and a fourth search (31.9 s at tt in the CI
+       run of d66a2e0); the 0.125 LSB ramps run outside CI (adc_ramp_full)
    * - DR22
      - medium
      - CI ran 24 sign-off jobs on 8 cores against wall-clock limits.
@@ -241,9 +242,9 @@ netlists, gave DR30 to DR34.
      - medium
      - The bank's B halves never see the bus switches.
      - adc_ramp reads every threshold from its code transitions.
-     - adc_ramp (ramp_threshold_error_lsb).
+     - adc_ramp_full (ramp_threshold_error_lsb).
      - placed at tt and ff_hot in both windows (CI run of d66a2e0); not at
-       ss_cold
+       ss_cold; outside CI since then
    * - DR26
      - medium
      - The stability bench had no loop gain, and start-up was judged against
@@ -257,7 +258,10 @@ netlists, gave DR30 to DR34.
      - adc_ramp's limit cannot hold its run.
      - A limit from the measured run, after DR21.
      - adc_ramp rows.
-     - fixed: 150 minutes against 81 to 97 measured
+     - open: adc_ramp_full has 150 minutes against 81 to 97 measured, but the
+       six ramps end about 130 minutes into CI, past its two hours, so CI's
+       adc_ramp runs the calibration and a 1 LSB screen and the ramp rows are
+       pending
    * - DR28
      - medium
      - Offset sigma of 6 to 9 mV nears the end of the trim range.
@@ -328,7 +332,11 @@ design notes. The open findings are explained below.
   against 12 s. PSP evaluation takes 70 % of the CPU and the drivers set
   nearly every point. Settings, the self-timed clock generator with KLU, and
   the search after a profile are the three attempts recorded in the design
-  note on the whole-core simulation time.
+  note on the whole-core simulation time; a fourth search (section 6 there)
+  found no setting or drive change that holds. With the bank's nine runs
+  first, six 97-minute ramps end about 130 minutes into CI, past its two
+  hours, so the ramp of 0.125 LSB a sample runs as ``make sim`` and CI runs
+  the calibration and a 1 LSB screen.
 * DR11 and DR20. The loop holds V_B 0.58 to 0.69 V above the varactor
   threshold and moves by at most 2.6 mV under fifteen slices' charge and a
   20 uA step at the three corners (bias_op, bias_loop).

@@ -94,9 +94,11 @@ Set-up and the ADC at the typical corner:
     make cosim && make sim CORNER=tt RANGE=0
 
 `make sim` runs the whole ADC on transistors with the calibration controller
-acting, then a ramp of 0.125 LSB a sample across the window that RANGE selects
-(0 fine, 1 coarse), at CORNER (tt, ss_cold or ff_hot). It takes about 183
-cycles at 27 to 32 s of CPU each, 81 to 97 minutes in CI. `make cal SEED=n` runs the bank of fifteen slices under two
+acting, then the specification's ramp of 0.125 LSB a sample across the window
+that RANGE selects (0 fine, 1 coarse), at CORNER (tt, ss_cold or ff_hot)
+(bench adc_ramp_full). It takes about 183 cycles at 27 to 32 s of CPU each,
+81 to 97 minutes a run, too long for CI, which runs the calibration and a
+1 LSB screen instead (adc_ramp). `make cal SEED=n` runs the bank of fifteen slices under two
 mismatch draws from seed n and prints, for each comparator, its offset before
 calibration, its trim and its threshold errors after calibration in both
 windows.

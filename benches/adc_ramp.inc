@@ -1,13 +1,14 @@
 * ==============================================================================
 * adc_ramp.inc  Whole ADC on transistors: calibration, then a ramp
 * ==============================================================================
-* Needs .param window (0 fine, 1 coarse), nsamp (samples of the ramp) and
-* step_lsb (its step per sample). Sample n sees (n + 0.5) steps above the
+* Needs .param window (0 fine, 1 coarse), nsamp (samples of the ramp),
+* step_lsb (its step per sample) and lead (samples before the first at which
+* the input leaves its start value). Sample n sees (n + 0.5) steps above the
 * bottom of the window, so nsamp x step_lsb = 16 spans the whole window.
 .param tck=4n trst=11n rangebit={window}
 .param tstart={2n+53*tck}
 .param lsb={0.01*(1+3*window)}
-.param ta={tstart-2*tck} tb={tstart+(nsamp+2)*tck}
+.param ta={tstart-lead*tck} tb={tstart+(nsamp+2)*tck}
 .param va={lsb*(-8+step_lsb*((ta-tstart)/tck+0.5))}
 .param vb={lsb*(-8+step_lsb*((tb-tstart)/tck+0.5))}
 .include spice/eucwin_core.spice

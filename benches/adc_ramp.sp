@@ -7,6 +7,11 @@ eucwin whole ADC: calibration, then a 1 LSB per sample screen across one window
 * code once, for the power row and a screen of codes and bubbles. About 70
 * cycles. The specification's 0.125 LSB ramp is adc_ramp_full (make sim).
 .param window=0
-.param nsamp=16 step_lsb=1
+* The input leaves the window's bottom half a step before the first sample.
+* Two steps before, as the full ramp does, it would rest 9.5 LSB below the
+* centre, past full scale: at ff_hot in the coarse window the operating point
+* then needed source stepping and the run stopped at 0.6 ns on 'timestep too
+* small' (CI run of 2a908f1). From the bottom it passed 14 ns (outside CI).
+.param nsamp=16 step_lsb=1 lead=0.5
 .include benches/adc_ramp.inc
 .end

@@ -6,6 +6,6 @@ eucwin whole ADC: calibration, then a 0.125 LSB per sample ramp across one windo
 * cycles, 81 to 97 minutes a run at 27 to 32 s of CPU a cycle, so it runs as
 * a make target, not in CI.
 .param window=0
-.param nsamp=128 step_lsb=0.125
+.param nsamp=128 step_lsb=0.125 lead=2
 .include benches/adc_ramp.inc
 .end

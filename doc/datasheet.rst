@@ -150,8 +150,11 @@ self-timed phases need, and the encoder (178 against 150).
 
 The figures below are from the schematic, and the limits are the
 specification's. Those marked CI run come from `.ci/run` on a clean clone of
-commit d66a2e0, with the bank's mismatch samples listed for each corner. The
-others name their run, a `signoff sim` run outside CI on the commit given.
+commit 9613d87, with the bank's mismatch samples listed for each corner.
+Those marked d66a2e0 CI come from the CI run of that commit, the last in
+which the specification's ramp ran in CI (it runs as ``make sim`` since; the
+circuit has not changed). The others name their run, a `signoff sim` run
+outside CI on the commit given.
 
 ================================= ============ ============== ============== ============== ===================
 Figure                            Limit        tt             ss_cold        ff_hot         Run
@@ -172,15 +175,19 @@ track (ns)                        >= 1.8       1.81           0.44           2.3
 V_B shift under full load (mV)    <= 10        0.69           1.18           2.55           bias_loop, CI run
 V_B loop phase margin (deg)       >= 45        66.2           72.3           71.2           bias_loop, CI run
 V_B start-up error (mV)           <= 5         0.00005        0.008          0.00003        bias_startup, CI run
-fine ramp: missing codes,         0, 0, 1      0, 0, 1        no value       2, 1, 2        adc_ramp, CI run
+fine ramp: missing codes,         0, 0, 1      0, 0, 1        no value       2, 1, 2        adc_ramp_full, d66a2e0 CI
 bubbles, code error (LSB)
-coarse ramp: missing codes,       0, 0, 1      0, 0, 1        2, 0, 2        0, 0, 1        adc_ramp, CI run
+coarse ramp: missing codes,       0, 0, 1      0, 0, 1        2, 0, 2        0, 0, 1        adc_ramp_full, d66a2e0 CI
 bubbles, code error (LSB)
-ramp threshold error, fine and                 0.88, 0.26     no value       1.12, 0.28     adc_ramp, CI run
+ramp threshold error, fine and                 0.88, 0.26     no value       1.12, 0.28     adc_ramp_full, d66a2e0 CI
 coarse (LSB)
-calibration cycles, fine and      <= 100       48, 48         no value, 48   48, 48         adc_ramp, CI run
+calibration cycles, fine and      <= 100       48, 48         48, 48         48, 48         adc_ramp, CI run
 coarse
-power, fine window (mW)           <= 4.6       2.43                                         adc_ramp, CI run
+power, fine window (mW)           <= 4.6       2.60                                         adc_ramp, CI run
+screen of 1 LSB a sample, fine:                3, 0, 1        8, 1, 13       3, 0, 1        adc_ramp, CI run
+codes not seen, bubbles, code
+error (LSB)
+screen, coarse                                 0, 0, 0        6, 0, 2        0, 0, 0        adc_ramp, CI run
 sine, worst code error (LSB),     <= 1         1, 1                                         adc_sine, CI run
 two samples
 ================================= ============ ============== ============== ============== ===================
@@ -193,8 +200,13 @@ leaves the G nodes with part of the last conversion, so the coarse ramp
 misses two codes there, and the bank's bisection ends at the same error in
 most comparators, so its ss_cold figures measure that fault more than the
 thresholds. The ss_cold ramp in the fine window was killed for memory in the
-CI run and has no value (section 6). The ramp figures above come from the
-specification's ramp, which runs outside CI since then (section 6).
+CI run of d66a2e0 and has no value (section 6). The ramp figures above come
+from the specification's ramp, which runs outside CI since then (section 6).
+CI's screen gives each code one sample in its middle, so a threshold 0.5 LSB
+off already takes a code from it. In the fine window it does not see codes
+1, 6 and 9 at tt and 3, 6 and 9 at ff_hot: comparators 6 and 10 are more
+than half an LSB off, as in the bank. At ss_cold in the fine window the short
+track gives a code error of 13 LSB.
 
 6. Simulation
 =============

@@ -306,7 +306,9 @@ netlists, gave DR30 to DR34.
      - The cost budget was set at tt only and cannot meet a 30-minute CI.
      - 12 s at tt and 15 s at ss_cold; CI time stated against the aim.
      - adc_ramp cost figures; README.
-     - CI time stated (132 minutes); cost open with DR21
+     - CI time stated (81 minutes in the CI run of 9613d87, without the
+       0.125 LSB ramps; 132 minutes with them in that of d66a2e0); cost open
+       with DR21
 
 5. Status
 =========

@@ -229,3 +229,12 @@ specification's ramp of 0.125 LSB a sample is adc_ramp_full, run by
 12 ns at tt the new full deck gave a waveform file identical to the old
 deck's). The four ramp rows stand pending with the figures of the last full
 runs (CI run of d66a2e0).
+
+In the CI run of 9613d87 the nine bank runs took 24 to 29 minutes, the six
+screens 27 to 30 minutes (22.9 to 25.5 s of CPU a cycle, fewer runs sharing
+the machine than before), the two sine runs 31 minutes each, and CI 4,843 s
+(81 minutes). Its first run, on 2a908f1, let the screen's input rest 9.5 LSB
+below the centre before the ramp, past full scale; at ff_hot in the coarse
+window the operating point then needed source stepping and the run stopped
+at 0.6 ns on 'timestep too small', so the screen now starts at the bottom of
+the window (lead = 0.5 sample), where the same corner ran to its end.

@@ -31,8 +31,10 @@ offsets through a signed 5-bit load-capacitor trim in each latch.
 
 Every figure is from the schematic (no layout is drawn yet). The limits are
 the specification's. The runs are named in the last column: *CI run* is
-`.ci/run` on a clean clone of commit d66a2e0, the other runs are `signoff
-sim` runs outside CI on the commit named.
+`.ci/run` on a clean clone of commit 9613d87; the specification's ramps of
+0.125 LSB a sample ran last in CI on commit d66a2e0 (the circuit has not
+changed since), and now run outside CI as `make sim`; the other runs are
+`signoff sim` runs outside CI on the commit named.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -44,33 +46,48 @@ sim` runs outside CI on the commit named.
 | Conversion, rising edge to track (ns) | at most 2.2 | 2.21 | 3.57 | 1.64 | clkgen_phases, 56870db |
 | Track (ns) | at least 1.8 | 1.81 | 0.44 | 2.38 | clkgen_phases, 56870db |
 | Latch edge to G reset (ns) | | 0.68 | 1.05 | 0.56 | slice_gain, CI run |
-| Fine ramp: missing codes, bubbles, worst code error | 0, 0, 1 | 0, 0, 1 | no value | 2, 1, 2 | adc_ramp, CI run |
-| Coarse ramp: missing codes, bubbles, worst code error | 0, 0, 1 | 0, 0, 1 | 2, 0, 2 | 0, 0, 1 | adc_ramp, CI run |
-| Worst ramp threshold error, fine and coarse (LSB) | | 0.88, 0.26 | no value | 1.12, 0.28 | adc_ramp, CI run |
-| Calibration cycles, fine and coarse | at most 100 | 48, 48 | no value, 48 | 48, 48 | adc_ramp, CI run |
-| Power, fine window (mW) | at most 4.6 | 2.43 | | | adc_ramp, CI run |
-| CPU per whole-core cycle (s), fine and coarse | 12 at tt, 15 at ss_cold | 31.9, 32.1 | no value, 32.1 | 26.8, 27.6 | adc_ramp, CI run, every core busy |
+| Fine ramp: missing codes, bubbles, worst code error | 0, 0, 1 | 0, 0, 1 | no value | 2, 1, 2 | adc_ramp_full, CI run of d66a2e0 |
+| Coarse ramp: missing codes, bubbles, worst code error | 0, 0, 1 | 0, 0, 1 | 2, 0, 2 | 0, 0, 1 | adc_ramp_full, CI run of d66a2e0 |
+| Worst ramp threshold error, fine and coarse (LSB) | | 0.88, 0.26 | no value | 1.12, 0.28 | adc_ramp_full, CI run of d66a2e0 |
+| CPU per whole-core cycle (s), fine and coarse | 12 at tt, 15 at ss_cold | 31.9, 32.1 | no value, 32.1 | 26.8, 27.6 | adc_ramp_full, CI run of d66a2e0, every core busy |
+| Calibration cycles, fine and coarse | at most 100 | 48, 48 | 48, 48 | 48, 48 | adc_ramp, CI run |
+| Power, fine window (mW) | at most 4.6 | 2.60 | | | adc_ramp, CI run |
+| Screen, 1 LSB a sample, fine: codes not seen, bubbles, worst code error | | 3, 0, 1 | 8, 1, 13 | 3, 0, 1 | adc_ramp, CI run |
+| Screen, 1 LSB a sample, coarse: codes not seen, bubbles, worst code error | | 0, 0, 0 | 6, 0, 2 | 0, 0, 0 | adc_ramp, CI run |
+| CPU per whole-core cycle in the screen (s), fine and coarse | | 24.9, 25.5 | 23.2, 23.8 | 22.9, 23.7 | adc_ramp, CI run |
 | Near-Nyquist sine, worst code error, two samples (LSB) | at most 1 | 1, 1 | | | adc_sine, CI run |
 | Power, fine window, sine (mW) | | 2.66, 2.66 | | | adc_sine, CI run |
 
 The ss_cold ramp in the fine window was killed by the kernel for lack of
-memory in the CI run (each whole-core run then kept all of its 8,952 vectors,
-about 4 GB). The decks now keep only what they read; that run is repeated
-outside CI below.
+memory in the CI run of d66a2e0 (each whole-core run then kept all of its
+8,952 vectors, about 4 GB). The decks now keep only what they read; that run
+was repeated outside CI (4 missing codes, 1 bubble, worst code error 14 LSB,
+48 calibration cycles, f206e07 tree). The screen gives each code one sample
+in its middle, so a threshold 0.5 LSB off already takes a code from it:
+*codes not seen* is a screen of the threshold pattern, not the missing-code
+figure of the specification.
 
 ### CI run
 
-The CI run of commit d66a2e0 (`.ci/run` on a clean clone with an empty HOME)
-ended SIGNOFF OPEN: every failing row is on the pending list. Its wall time
-was 7,922 s (132 minutes), against the specification's aim of 30 minutes and
-the plan's expectation of about 60 minutes on 8 cores. The six whole-core
-ramps set it: each runs about 183 cycles at 27 to 32 s of CPU with every core
-busy, 81 to 97 minutes, after eight of the nine bank runs (29 to 34 minutes
-each) had held the cores first. A cycle costs 2.2 to 2.7 times the plan's 12 s, because
-PSP evaluation takes 70 % of the CPU and the drivers' edges set about 320
-accepted and 120 rejected time points a cycle (design note on the whole-core
-simulation time). The longest single runs were the ramps at tt and the
-coarse ramp at ss_cold, 97 minutes each.
+The CI run of commit 9613d87 (`.ci/run` on a clean clone with an empty HOME)
+ended SIGNOFF OPEN for eucwin and eucwin_slice: every failing row is on the
+pending list. Its wall time was 4,843 s (81 minutes), against the
+specification's aim of 30 minutes and the plan's expectation of about 60
+minutes on 8 cores. The locked rows put the bank first: its nine runs (three
+corners, three mismatch samples) take eight cores for 25 to 29 minutes, and the
+ninth runs beside the six adc_ramp runs (calibration and the 1 LSB screen,
+about 70 cycles, 27 to 30 minutes), the three slice_gain runs and the two sine
+runs (31 minutes each). The longest single runs were the two sine runs,
+31 minutes each, and the bank at tt, 29 minutes.
+
+The specification's ramps do not run in CI. In the CI run of d66a2e0 the six
+of them took 81 to 97 minutes each after the bank, and CI 7,922 s, past its
+limit of two hours; a whole-core cycle costs 27 to 32 s of CPU, 2.2 to 2.7
+times the plan's 12 s, because PSP evaluation takes 70 % of the CPU and the
+drivers' edges set about 320 accepted and 120 rejected time points a cycle,
+and no simulator setting or drive change that was tried holds (design note
+on the whole-core simulation time, sections 4 and 6). The ramp rows
+therefore stand pending with the figures above, and `make sim` runs them.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -82,7 +99,7 @@ the bank (+0.5 to +0.8 LSB below comparator 8, -0.3 to -0.8 LSB above it,
 largest at comparators 6 and 10) appears in the ramp without mismatch too:
 at ff_hot comparator 6 sits at +1.12 LSB and meets comparator 7, and
 comparator 10 at -1.01 LSB meets comparator 9, which makes the two missing
-codes. At ss_cold the conversion takes 3.6 ns, because the completion margin
+codes of the full ramp (CI run of d66a2e0). At ss_cold the conversion takes 3.6 ns, because the completion margin
 must cover the latch's decision of 0.1 mV (about 1.0 ns there), so the track
 is 0.44 ns and part of the last sample stays on G. Every open item is listed
 with its reason in `signoff/pending`, which CI prints.

@@ -58,26 +58,18 @@ def post(folder):
     return done.returncode, figures
 
 
-def test_screen_prints_only_screen_figures(tmp_path):
-    write_record(tmp_path, 16, 1.0)
+@pytest.mark.parametrize("samples, step, prefix, other", [(16, 1.0, "screen_", ""), (128, 0.125, "", "screen_")])
+def test_figure_names_follow_the_ramp(tmp_path, samples, step, prefix, other):
+    """An ideal converter: every figure zero, under its own prefix only."""
+    write_record(tmp_path, samples, step)
     code, figures = post(tmp_path)
     assert code == 0
-    assert figures["screen_missing_codes"] == "0"
-    assert figures["screen_bubbles"] == "0"
-    assert figures["screen_code_error_max"] == "0"
-    for row_figure in ("missing_codes", "bubbles", "code_error_max"):
-        assert row_figure not in figures
-
-
-def test_specification_ramp_prints_row_figures(tmp_path):
-    write_record(tmp_path, 128, 0.125)
-    code, figures = post(tmp_path)
-    assert code == 0
-    assert figures["missing_codes"] == "0"
-    assert figures["bubbles"] == "0"
-    assert figures["code_error_max"] == "0"
-    assert float(figures["ramp_threshold_error_lsb"]) <= 0.125
-    assert not any(name.startswith("screen_") for name in figures)
+    for name in ("missing_codes", "bubbles", "code_error_max"):
+        assert figures[prefix + name] == "0"
+        assert other + name not in figures
+    assert ("ramp_threshold_error_lsb" in figures) == (prefix == "")
+    if not prefix:
+        assert float(figures["ramp_threshold_error_lsb"]) <= 0.125
 
 
 def test_specification_ramp_finds_a_missing_code(tmp_path):

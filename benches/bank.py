@@ -131,10 +131,13 @@ def main():
 
     # thresholds after calibration
     fine = find_thresholds(bank.decisions, ideal - 1.5 * 0.010, ideal + 1.5 * 0.010, RESOLUTION["fine"])
+    # The window changes with every input already at its coarse ideal, so the
+    # first coarse trial does not follow a step of up to 210 mV.
+    coarse_ideal = measure.ideal_thresholds("coarse")
     session.alter("vrng", vdd)
+    bank.apply(coarse_ideal)
     for _ in range(2):
         bank.cycle()
-    coarse_ideal = measure.ideal_thresholds("coarse")
     coarse = find_thresholds(bank.decisions, coarse_ideal - 1.5 * 0.040, coarse_ideal + 1.5 * 0.040,
                                      RESOLUTION["coarse"])
 

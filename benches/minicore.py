@@ -4,8 +4,9 @@
 """Netlist text shared by the slice benches (slice_gain, bank).
 
 Each slice gets its own input pair, so thresholds can be searched in parallel.
-Its B half samples its own pins, as the buses do in conversion, and the
-input switches take their bootstrapped gates from drivers referred to the
+Its B halves sample its own pins through a fifteenth of the refnet's bus
+switches and bus wiring, which SHORT crosses as in the core, and every input
+and bus switch takes its bootstrapped gate from a driver referred to the
 common mode. Clock phases, VB, the rails and their bootstraps are the real
 blocks, loaded by every slice of the bench.
 """
@@ -15,6 +16,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
 import make_core  # noqa: E402
+
+# each slice's share of the refnet's bus switches
+BUS_SHARE = 0.0667
 
 
 def twos_complement(value):
@@ -35,13 +39,26 @@ def drivers(rangebit="rangec", zero="zeroc", short="shortc"):
                   f"XI{name}2P {name.lower()}i {name.lower()}b vddc vddc sg13_lv_pmos w={4 * wp if name == 'CK' else wp}u l=0.13u"]
     lines += ["XCLK cki rgi zri shi s0 vb trkg trki trkc trks ref bst lat out rangel zerol vddc 0 eucwin_clkgen",
               "XBIAS vrefc zerol vb vz vddc 0 eucwin_bias",
-              "XREF vrefc vz rangel zerol cm cm cm cm 0 0 0 0 r0 r1 rc rf vddc 0 eucwin_refnet",
+              "XREF vrefc vz rangel zerol cm cm cm cm 0 0 0 0 r0 r1 rc rf l1 lc lf vddc 0 eucwin_refnet",
               "XBVB trkg vb gsw vddc 0 eucwin_boot",
               "XBIP trki cm gip vddc 0 eucwin_boot",
               "XBIN trki cm gin vddc 0 eucwin_boot",
               "XBBP trki cm gbp vddc 0 eucwin_boot",
-              "XBBN trki cm gbn vddc 0 eucwin_boot"]
-    lines += [f"XB{rail} ref {rail.lower()} {gate.lower()} vddc 0 eucwin_boot" for rail, gate in make_core.RAIL_GATES.items()]
+              "XBBN trki cm gbn vddc 0 eucwin_boot",
+              "* bus switches, a fifteenth in each slice",
+              "XBPP trkc cm gbpp vddc 0 eucwin_boot",
+              "XBPN trks cm gbpn vddc 0 eucwin_boot",
+              "XBNN trkc cm gbnn vddc 0 eucwin_boot",
+              "XBNP trks cm gbnp vddc 0 eucwin_boot"]
+    sizes = make_core.rail_boot_sizes()
+    lows = {rail: "0" if low == "VSS" else low.lower() for rail, low in make_core.RAIL_LOWS.items()}
+    lines += [f"XB{rail} ref s0 {rail.lower()} {lows[rail]} {gate.lower()} vddc 0 eucwin_railboot size={sizes[rail]}"
+              for rail, gate in make_core.RAIL_GATES.items()]
+    lines += ["* phase and gate lines, as long as the core's",
+              *(f"XW{net} {net} 0 cparasitic c={cap}" for net, cap in
+                (("trkg", "20f"), ("bst", "20f"), ("lat", "40f"), ("trki", "10f"), ("ref", "10f"))),
+              *(f"XW{gate} {gate} 0 cparasitic c={make_core.GATE_LINE_FF}f"
+                for gate in ("gsw", "gip", "gin", "gbp", "gbn", "gbpp", "gbpn", "gbnn", "gbnp", *(g.lower() for g in make_core.RAIL_GATES.values())))]
     lines += ["* out is left with the load of the output register",
               "COUT out 0 20f", ""]
     return lines
@@ -64,7 +81,13 @@ def slices(comparators, trims):
                           f"XT{j}_{bit}P tb{j}_{bit} {trims[j]}{bit} vddc vddc sg13_lv_pmos w=1.0u l=0.13u"]
             lines += [f"XT{j}_hN hb{j} {trims[j]}h 0 0 sg13_lv_nmos w=0.5u l=0.13u",
                       f"XT{j}_hP hb{j} {trims[j]}h vddc vddc sg13_lv_pmos w=1.0u l=0.13u"]
-        lines += [f"XS{j} ip{j} in{j} ip{j} in{j} gip gin gbp gbn vb gsw trkg bst lat",
+        lines += [f"XBUS{j}PP busp{j} gbpp ip{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",
+                  f"XBUS{j}PN busp{j} gbpn in{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",
+                  f"XBUS{j}NN busn{j} gbnn in{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",
+                  f"XBUS{j}NP busn{j} gbnp ip{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",
+                  f"XWBP{j} busp{j} 0 cparasitic c=4f",
+                  f"XWBN{j} busn{j} 0 cparasitic c=4f"]
+        lines += [f"XS{j} ip{j} in{j} busp{j} busn{j} gip gin gbp gbn vb gsw trkg bst lat",
                   f"+ {plates_p}",
                   f"+ {plates_n}",
                   f"+ {' '.join(f'tb{j}_{bit}' for bit in range(5))} hb{j} cmp{j} vddc 0 eucwin_slice",

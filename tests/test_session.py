@@ -100,3 +100,23 @@ print(down)
     down = float(done.stdout.split("\n")[-2])
     # from 1 - exp(-3) = 0.950 at 3 ns the node decays through 0.5 after tau ln(1.9)
     assert abs(down - (3e-9 + math.log((1 - math.exp(-3)) / 0.5) * 1e-9)) < 20e-12
+
+
+def test_history_holds_every_point(tmp_path):
+    done = run(f"""
+s = Session({str(tmp_path / 'log')!r})
+s.load({str(CASES / 'rc_step.sp')!r})
+s.advance(2e-9)
+times, values = s.history('time'), s.history('b')
+print(len(times) == len(values), times[0], times[-1], values[0], values[-1], all(b > a for a, b in zip(times, times[1:])))
+try:
+    s.history('nosuchnode')
+except SimulationError as error:
+    print('refused')
+""", tmp_path)
+    assert done.returncode == 0, done.stderr
+    same, first, last, start, end, rising, refused = done.stdout.split()
+    assert same == "True" and rising == "True" and refused == "refused"
+    assert float(first) < 1e-12 and abs(float(last) - 2e-9) < 1e-15
+    # the rc step from 0: 1 - exp(-2) at 2 ns, not exp(-2)
+    assert abs(float(start)) < 1e-3 and abs(float(end) - (1 - math.exp(-2))) < 0.01

@@ -114,5 +114,13 @@ class Session:
         vector = pointer.contents
         return vector.realdata[vector.length - 1]
 
+    def history(self, name):
+        """Every value of a vector of the running transient so far, as a list."""
+        pointer = self._library.ngGet_Vec_Info(name.encode())
+        if not pointer or pointer.contents.length < 1 or not pointer.contents.realdata:
+            raise SimulationError(f"ngspice has no vector {name}")
+        vector = pointer.contents
+        return vector.realdata[:vector.length]
+
     def alter(self, source, value):
         self.command(f"alter {source} dc = {value:.9g}")

@@ -32,6 +32,7 @@ CONVERSION_LIMIT = 3.9e-9
 SOURCE_OHMS = 1500
 CAL_CYCLES = 56
 SETTLE_AFTER_DONE = 3
+ZERO_SETTLE = 3
 OFFSET_SPAN = 0.05
 RESOLUTION = {"fine": 0.25e-3, "coarse": 1.0e-3, "offset": 0.8e-3}
 
@@ -45,14 +46,16 @@ def deck(header, netlist, vdd):
              *minicore.inputs(SLICES, SOURCE_OHMS),
              (ROOT / "benches/adc_controller.inc").read_text().replace("$ROOT", str(ROOT)),
              "* ---------------------------------------------------------------- trim select",
-             "* sel low holds every trim at zero, and ZERO low against the controller's",
-             "* reset value, while the offsets are searched; the trim lines are active",
+             "* sel low holds every trim at zero, and ZERO and SHORT low against the",
+             "* controller's reset values, while the offsets are searched; the trim lines are active",
              "* low at the slices, as the core's input inverters make them",
-             f"BZX zerox 0 V=v(zeroc)*v(sel)/{vdd}"]
+             "VZF zforce 0 dc 0",
+             f"BZX zerox 0 V=v(zeroc)*v(sel)/{vdd}+v(zforce)",
+             f"BSX shortx 0 V=v(shortc)*v(sel)/{vdd}"]
     for j in range(SLICES):
         lines += [f"BTB{j}_{bit} tb{j}_{bit} 0 V={vdd}-v(trim{5 * j + bit})*v(sel)/{vdd}" for bit in range(5)]
         lines += [f"BHB{j} hb{j} 0 V={vdd}-v(halfc)*v(sel)/{vdd}"]
-    lines += ["", *minicore.drivers(zero="zerox"), *minicore.slices(range(1, SLICES + 1), None),
+    lines += ["", *minicore.drivers(zero="zerox", short="shortx"), *minicore.slices(range(1, SLICES + 1), None),
               f".tran 100p {FIRST_EDGE + 400 * PERIOD:.4g}", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -102,10 +105,17 @@ def main():
     bank = Bank(session, vdd)
     bank.cycle()
 
-    # offsets before trim
+    # offsets before trim, in conversion and under ZERO with SHORT low
     ideal = measure.ideal_thresholds("fine")
     before = find_thresholds(bank.decisions, ideal - OFFSET_SPAN, ideal + OFFSET_SPAN, RESOLUTION["offset"])
     offsets = before.values - ideal
+    session.alter("vzf", vdd)
+    bank.apply(np.zeros(SLICES))
+    for _ in range(ZERO_SETTLE):
+        bank.cycle()
+    zeroed = find_thresholds(bank.decisions, -OFFSET_SPAN * np.ones(SLICES), OFFSET_SPAN * np.ones(SLICES),
+                             RESOLUTION["offset"])
+    session.alter("vzf", 0.0)
 
     # calibration by the controller
     bank.apply(np.zeros(SLICES))
@@ -143,16 +153,18 @@ def main():
 
     fine_errors = measure.threshold_errors(fine.values, "fine")
     coarse_errors = measure.threshold_errors(coarse.values, "coarse")
-    unbracketed = sum(int(np.count_nonzero(~found.bracketed)) for found in (before, fine, coarse))
+    unbracketed = sum(int(np.count_nonzero(~found.bracketed)) for found in (before, zeroed, fine, coarse))
     with open(folder / "bank_table.txt", "w") as table:
-        table.write("comparator offset_mv trim fine_error_lsb coarse_error_lsb\n")
+        table.write("comparator offset_mv offset_zero_mv trim fine_error_lsb coarse_error_lsb\n")
         for j in range(SLICES):
-            table.write(f"{j + 1} {offsets[j] * 1e3:+.3f} {trim_values[j]:+d} {fine_errors[j]:+.4f} {coarse_errors[j]:+.4f}\n")
+            table.write(f"{j + 1} {offsets[j] * 1e3:+.3f} {zeroed.values[j] * 1e3:+.3f} {trim_values[j]:+d} "
+                        f"{fine_errors[j]:+.4f} {coarse_errors[j]:+.4f}\n")
     print(f"reset released at {released:.4e} s, done after {done_at} cycles")
     print(f"fine_error_lsb = {np.max(np.abs(fine_errors)):.4f}")
     print(f"coarse_error_lsb = {np.max(np.abs(coarse_errors)):.4f}")
     print(f"offset_sigma_mv = {np.std(offsets, ddof=1) * 1e3:.4f}")
     print(f"offset_max_mv = {np.max(np.abs(offsets)) * 1e3:.4f}")
+    print(f"zero_shift_max_mv = {np.max(np.abs(offsets - zeroed.values)) * 1e3:.4f}")
     print(f"trim_spread = {max(trim_values) - min(trim_values)}")
     print(f"unbracketed_thresholds = {unbracketed}")
     print(f"late_conversions = {bank.late}")

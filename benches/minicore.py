@@ -60,7 +60,11 @@ def drivers(rangebit="rangec", zero="zeroc", short="shortc"):
               *(f"XW{gate} {gate} 0 cparasitic c={make_core.GATE_LINE_FF}f"
                 for gate in ("gsw", "gip", "gin", "gbp", "gbn", "gbpp", "gbpn", "gbnn", "gbnp", *(g.lower() for g in make_core.RAIL_GATES.values())))]
     lines += ["* out is left with the load of the output register",
-              "COUT out 0 20f", ""]
+              "COUT out 0 20f",
+              "* TRKG and the mode masters start where a running clock leaves them, as",
+              "* in the whole-core decks; without it the ss_cold operating point fails",
+              ".ic v(trkg)={vdd} v(xclk.rgm)={vdd} v(xclk.zrm)={vdd} v(xclk.shm)={vdd}",
+              ".option itl2=200", ""]
     return lines
 
 

@@ -26,8 +26,6 @@ Vr0    R0S    0 PWL(0 0.14 16n 0.14 16.05n 0)
 Rr0    R0S    R0 10
 Vr1    R1S    0 PWL(0 0.14 16n 0.14 16.05n 0.32)
 Rr1    R1S    R1 10
-Vl1    L1S    0 PWL(0 0 16n 0 16.05n 0.32)
-Rl1    L1S    L1 10
 Vin    INS    0 0.6
 Rin    INS    IN 100
 
@@ -39,8 +37,8 @@ Xdut CLK RANGE_IN ZERO_IN SHORT_IN RELS VB TRKG TRKI TRKC TRKS REF BST LAT OUT
 * The bootstraps of V_B, one input, R0 and R1 are real; RELS is R0's gate.
 Xbvb   TRKG  VB    GSW   VDD VSS eucwin_boot
 Xbin   TRKI  IN    GIN   VDD VSS eucwin_boot
-Xbr0   REF   RELS  R0    VSS   RELS  VDD VSS eucwin_railboot size=1.0
-Xbr1   REF   RELS  R1    L1    GR1   VDD VSS eucwin_railboot size=0.79
+Xbr0   REF   R0    RELS  VDD VSS eucwin_boot
+Xbr1   REF   R1    GR1   VDD VSS eucwin_boot
 Xltrkg TRKG  VSS cparasitic c=40f
 Xltrki TRKI  VSS cparasitic c=60f
 Xltrkc TRKC  VSS cparasitic c=40f

@@ -19,6 +19,8 @@ import make_core  # noqa: E402
 
 # each slice's share of the refnet's bus switches
 BUS_SHARE = 0.0667
+# wiring of each bootstrapped gate line across fifteen slices, as in the core
+GATE_LINE_FF = 25
 
 
 def twos_complement(value):
@@ -28,8 +30,10 @@ def twos_complement(value):
     return [(value >> bit) & 1 for bit in range(5)]
 
 
-def drivers(rangebit="rangec", zero="zeroc", short="shortc"):
-    """Clock generator, bias, rails and bootstraps. Needs nodes vddc, clkc, vrefc and cm."""
+def drivers(rangebit="rangec", zero="zeroc", short="shortc", core_lines=True):
+    """Clock generator, bias, rails and bootstraps. Needs nodes vddc, clkc, vrefc and cm.
+    core_lines adds the bus-switch drivers and the core's phase and gate-line
+    wiring; without it the phase and input gate lines carry only their devices."""
     lines = ["* ---------------------------------------------------------------- drivers",
              "* clock and mode inputs meet an inverter pair, as in the core"]
     for name, pin, wn, wp in (("CK", "clkc", 1.0, 2.0), ("RG", rangebit, 0.5, 1.0), ("ZR", zero, 0.5, 1.0), ("SH", short, 0.5, 1.0)):
@@ -39,39 +43,42 @@ def drivers(rangebit="rangec", zero="zeroc", short="shortc"):
                   f"XI{name}2P {name.lower()}i {name.lower()}b vddc vddc sg13_lv_pmos w={4 * wp if name == 'CK' else wp}u l=0.13u"]
     lines += ["XCLK cki rgi zri shi s0 vb trkg trki trkc trks ref bst lat out rangel zerol vddc 0 eucwin_clkgen",
               "XBIAS vrefc zerol vb vz vddc 0 eucwin_bias",
-              "XREF vrefc vz rangel zerol cm cm cm cm 0 0 0 0 r0 r1 rc rf l1 lc lf vddc 0 eucwin_refnet",
+              "XREF vrefc vz rangel zerol cm cm cm cm 0 0 0 0 r0 r1 rc rf vddc 0 eucwin_refnet",
               "XBVB trkg vb gsw vddc 0 eucwin_boot",
               "XBIP trki cm gip vddc 0 eucwin_boot",
               "XBIN trki cm gin vddc 0 eucwin_boot",
               "XBBP trki cm gbp vddc 0 eucwin_boot",
-              "XBBN trki cm gbn vddc 0 eucwin_boot",
-              "* bus switches, a fifteenth in each slice",
-              "XBPP trkc cm gbpp vddc 0 eucwin_boot",
-              "XBPN trks cm gbpn vddc 0 eucwin_boot",
-              "XBNN trkc cm gbnn vddc 0 eucwin_boot",
-              "XBNP trks cm gbnp vddc 0 eucwin_boot"]
-    sizes = make_core.rail_boot_sizes()
-    lows = {rail: "0" if low == "VSS" else low.lower() for rail, low in make_core.RAIL_LOWS.items()}
-    lines += [f"XB{rail} ref s0 {rail.lower()} {lows[rail]} {gate.lower()} vddc 0 eucwin_railboot size={sizes[rail]}"
-              for rail, gate in make_core.RAIL_GATES.items()]
-    lines += ["* phase and gate lines, as long as the core's",
-              *(f"XW{net} {net} 0 cparasitic c={cap}" for net, cap in
-                (("trkg", "20f"), ("bst", "20f"), ("lat", "40f"), ("trki", "10f"), ("ref", "10f"))),
-              *(f"XW{gate} {gate} 0 cparasitic c={make_core.GATE_LINE_FF}f"
-                for gate in ("gsw", "gip", "gin", "gbp", "gbn", "gbpp", "gbpn", "gbnn", "gbnp", *(g.lower() for g in make_core.RAIL_GATES.values())))]
+              "XBBN trki cm gbn vddc 0 eucwin_boot"]
+    if core_lines:
+        lines += ["* bus switches, a fifteenth in each slice",
+                  "XBPP trkc cm gbpp vddc 0 eucwin_boot",
+                  "XBPN trks cm gbpn vddc 0 eucwin_boot",
+                  "XBNN trkc cm gbnn vddc 0 eucwin_boot",
+                  "XBNP trks cm gbnp vddc 0 eucwin_boot"]
+    lines += [f"XB{rail} ref {rail.lower()} {gate.lower()} vddc 0 eucwin_boot" for rail, gate in make_core.RAIL_GATES.items()]
+    if core_lines:
+        lines += ["* phase and input gate lines, as long as the core's",
+                  *(f"XW{net} {net} 0 cparasitic c={cap}" for net, cap in
+                    (("trkg", "20f"), ("bst", "20f"), ("lat", "40f"), ("trki", "10f"), ("ref", "10f"))),
+                  *(f"XW{gate} {gate} 0 cparasitic c={GATE_LINE_FF}f"
+                    for gate in ("gsw", "gip", "gin", "gbp", "gbn", "gbpp", "gbpn", "gbnn", "gbnp",
+                                 *(g.lower() for g in make_core.RAIL_GATES.values())))]
     lines += ["* out is left with the load of the output register",
-              "COUT out 0 20f",
-              "* TRKG and the mode masters start where a running clock leaves them, as",
-              "* in the whole-core decks; without it the ss_cold operating point fails",
-              ".ic v(trkg)={vdd} v(xclk.rgm)={vdd} v(xclk.zrm)={vdd} v(xclk.shm)={vdd}",
-              ".option itl2=200", ""]
+              "COUT out 0 20f"]
+    if core_lines:
+        lines += ["* TRKG and the mode masters start where a running clock leaves them, as",
+                  "* in the whole-core decks",
+                  ".ic v(trkg)={vdd} v(xclk.rgm)={vdd} v(xclk.zrm)={vdd} v(xclk.shm)={vdd}",
+                  ".option itl2=200"]
+    lines += [""]
     return lines
 
 
-def slices(comparators, trims):
+def slices(comparators, trims, buses=True):
     """One slice per entry: comparators[j] is the wiring (1..15) of slice j, trims[j] the node
     prefix of its five active-high trim lines and half line, which get the core's inverters.
-    Without trims the active-low lines tb<j>_<bit> and hb<j> are left to the bench."""
+    Without trims the active-low lines tb<j>_<bit> and hb<j> are left to the bench. Without
+    buses the B halves sample the slice's own pins directly."""
     table = make_core.wiring()
     lines = ["* ---------------------------------------------------------------- slices"]
     for j, k in enumerate(comparators):
@@ -85,6 +92,13 @@ def slices(comparators, trims):
                           f"XT{j}_{bit}P tb{j}_{bit} {trims[j]}{bit} vddc vddc sg13_lv_pmos w=1.0u l=0.13u"]
             lines += [f"XT{j}_hN hb{j} {trims[j]}h 0 0 sg13_lv_nmos w=0.5u l=0.13u",
                       f"XT{j}_hP hb{j} {trims[j]}h vddc vddc sg13_lv_pmos w=1.0u l=0.13u"]
+        if not buses:
+            lines += [f"XS{j} ip{j} in{j} ip{j} in{j} gip gin gbp gbn vb gsw trkg bst lat",
+                      f"+ {plates_p}",
+                      f"+ {plates_n}",
+                      f"+ {' '.join(f'tb{j}_{bit}' for bit in range(5))} hb{j} cmp{j} vddc 0 eucwin_slice",
+                      f"CC{j} cmp{j} 0 5f"]
+            continue
         lines += [f"XBUS{j}PP busp{j} gbpp ip{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",
                   f"XBUS{j}PN busp{j} gbpn in{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",
                   f"XBUS{j}NN busn{j} gbnn in{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",

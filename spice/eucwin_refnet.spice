@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt eucwin_refnet VREF VZ RANGE ZERO INP INN BUSP BUSN GBPP GBPN GBNN GBNP
-+ R0 R1 RC RF L1 LC LF VDD VSS
++ R0 R1 RC RF VDD VSS
 
 * ---------------------------------------------------------------- mode decode
 * selects
@@ -46,21 +46,6 @@ XRCZ  RC  ZERO   VZ    VSS  sg13_lv_nmos w=60u  l=0.13u ng=12
 XRFR  RF  SELF   VREF  VSS  sg13_lv_nmos w=300u l=0.13u ng=60
 XRFS  RF  SELC   VSS   VSS  sg13_lv_nmos w=40u  l=0.13u ng=8
 XRFZ  RF  ZERO   VZ    VSS  sg13_lv_nmos w=60u  l=0.13u ng=12
-
-* ---------------------------------------------------------------- release levels
-* Each rail's group-switch gates fall to the level of the rail's source, VREF
-* or VSS, and to VSS under ZERO, where every rail is equal. R0's level is VSS.
-XL1R  L1  ZEROB  VREF  VSS  sg13_lv_nmos w=40u  l=0.13u ng=8
-XL1S  L1  ZERO   VSS   VSS  sg13_lv_nmos w=20u  l=0.13u ng=4
-XLCR  LC  SELC   VREF  VSS  sg13_lv_nmos w=40u  l=0.13u ng=8
-XLCS  LC  SELF   VSS   VSS  sg13_lv_nmos w=20u  l=0.13u ng=4
-XLCZ  LC  ZERO   VSS   VSS  sg13_lv_nmos w=20u  l=0.13u ng=4
-XLFR  LF  SELF   VREF  VSS  sg13_lv_nmos w=40u  l=0.13u ng=8
-XLFS  LF  SELC   VSS   VSS  sg13_lv_nmos w=20u  l=0.13u ng=4
-XLFZ  LF  ZERO   VSS   VSS  sg13_lv_nmos w=20u  l=0.13u ng=4
-XWL1  L1  VSS  cparasitic c=10f
-XWLC  LC  VSS  cparasitic c=10f
-XWLF  LF  VSS  cparasitic c=10f
 
 * rail wiring, 15 slices wide
 XWR0  R0  VSS  cparasitic c=40f

@@ -10,11 +10,6 @@ GROUPS = ("16", "8", "4", "2", "1A", "1B")
 SIZES = (16, 8, 4, 2, 1, 1)
 RAILS = ("R0", "R1", "RC", "RF")
 RAIL_GATES = {"R0": "S0", "R1": "S1", "RC": "SC", "RF": "SF"}
-RAIL_LOWS = {"R0": "VSS", "R1": "L1", "RC": "LC", "RF": "LF"}
-SWITCH_UM = dict(zip(GROUPS, (1.6, 0.8, 0.5, 0.4, 0.2, 0.2)))
-# gate line: about 2.6 fF per um of group switch and 25 fF of wiring
-GATE_FF_PER_UM = 2.6
-GATE_LINE_FF = 25
 
 
 # ---------------------------------------------------------------- threshold wiring
@@ -53,18 +48,6 @@ def wiring():
     return table
 
 
-def rail_boot_sizes():
-    """Size of each rail's bootstrap against R0's, in proportion to its gate line,
-    so that every rail's gate boots to the same level and falls as fast."""
-    width = {rail: 0.0 for rail in RAILS}
-    for sides in wiring().values():
-        for rails in sides:
-            for group, rail in zip(GROUPS, rails):
-                width[rail] += SWITCH_UM[group]
-    load = {rail: GATE_FF_PER_UM * width[rail] + GATE_LINE_FF for rail in RAILS}
-    return {rail: round(load[rail] / load["R0"], 2) for rail in RAILS}
-
-
 # ---------------------------------------------------------------- netlist
 def inverter(name, a, y, wn=0.5, wp=1.0):
     return [f"X{name}N {y} {a} VSS VSS sg13_lv_nmos w={wn}u l=0.13u",
@@ -101,8 +84,7 @@ def netlist():
     out += ["* ---------------------------------------------------------------- timing and bias",
             "XCLK CLKI RANGEI ZEROI SHORTI S0 VB TRKG TRKI TRKC TRKS REF BST LAT OUT RANGEL ZEROL VDD VSS eucwin_clkgen",
             "XBIAS VREF ZEROL VB VZ VDD VSS eucwin_bias",
-            "XREF VREF VZ RANGEL ZEROL INP INN BUSP BUSN GBPP GBPN GBNN GBNP R0 R1 RC RF L1 LC LF VDD VSS",
-            "+ eucwin_refnet",
+            "XREF VREF VZ RANGEL ZEROL INP INN BUSP BUSN GBPP GBPN GBNN GBNP R0 R1 RC RF VDD VSS eucwin_refnet",
             "",
             "* phase wiring across fifteen slices",
             *(f"XW{net} {net} VSS cparasitic c={cap}" for net, cap in
@@ -114,15 +96,11 @@ def netlist():
     boots = (("BVB", "TRKG", "VB", "GSW"), ("BIP", "TRKI", "INP", "GIP"), ("BIN", "TRKI", "INN", "GIN"),
              ("BBP", "TRKI", "BUSP", "GBP"), ("BBN", "TRKI", "BUSN", "GBN"),
              ("BPP", "TRKC", "INP", "GBPP"), ("BPN", "TRKS", "INN", "GBPN"),
-             ("BNN", "TRKC", "INN", "GBNN"), ("BNP", "TRKS", "INP", "GBNP"))
+             ("BNN", "TRKC", "INN", "GBNN"), ("BNP", "TRKS", "INP", "GBNP"),
+             *((f"B{rail}", "REF", rail, RAIL_GATES[rail]) for rail in RAILS))
     out += [f"X{name} {enable} {source} {gate} VDD VSS eucwin_boot" for name, enable, source, gate in boots]
-    out += ["* one for each rail, sized to its gate line"]
-    sizes = rail_boot_sizes()
-    out += [f"XB{rail} REF S0 {rail} {RAIL_LOWS[rail]} {RAIL_GATES[rail]} VDD VSS eucwin_railboot size={sizes[rail]}"
-            for rail in RAILS]
     out += ["* gate lines across fifteen slices",
-            *(f"XW{gate} {gate} VSS cparasitic c={GATE_LINE_FF}f" for *_, gate in boots),
-            *(f"XW{RAIL_GATES[rail]} {RAIL_GATES[rail]} VSS cparasitic c={GATE_LINE_FF}f" for rail in RAILS), ""]
+            *(f"XW{gate} {gate} VSS cparasitic c=25f" for *_, gate in boots), ""]
 
     out += ["* ---------------------------------------------------------------- slices",
             "* Threshold k - 8 LSB. Each group's plates go to the rail chosen below, through",

@@ -38,36 +38,6 @@ def inverters_of(text):
     return {out: inp for out, inp in re.findall(r"(?m)^XIT\d+N (\S+) (\S+) VSS VSS sg13_lv_nmos", text)}
 
 
-def rail_boots_of(text):
-    """{rail: (RELS net, LOW net, gate net, size)} of every eucwin_railboot instance."""
-    found = {}
-    for rail, rels, low, gate, size in re.findall(
-            r"(?m)^XB(R\w) REF (\S+) R\w (\S+) (\S+) VDD VSS eucwin_railboot size=(\S+)$", text):
-        found[rail] = (rels, low, gate, float(size))
-    return found
-
-
-def check_rail_boots(text, slices):
-    """Each rail's gates fall to its own source's level, every boot watches
-    R0's gate, and each boot's size follows the switch width on its line."""
-    boots = rail_boots_of(text)
-    if sorted(boots) != sorted(make_core.RAILS):
-        raise WiringError(f"rail boots {sorted(boots)}")
-    width = {rail: 0.0 for rail in make_core.RAILS}
-    for ports in slices.values():
-        for side in "PN":
-            for group in make_core.GROUPS:
-                width[ports[f"{side}L{group}"]] += make_core.SWITCH_UM[group]
-    load = {rail: make_core.GATE_FF_PER_UM * width[rail] + make_core.GATE_LINE_FF for rail in make_core.RAILS}
-    for rail, (rels, low, gate, size) in boots.items():
-        if rels != "S0" or gate != make_core.RAIL_GATES[rail]:
-            raise WiringError(f"rail boot {rail} watches {rels} and drives {gate}")
-        if low != make_core.RAIL_LOWS[rail]:
-            raise WiringError(f"rail boot {rail} releases to {low}")
-        if abs(size - load[rail] / load["R0"]) > 0.01:
-            raise WiringError(f"rail boot {rail} has size {size} for {load[rail] / load['R0']:.3f} of R0's load")
-
-
 def check(text):
     slices, inverters = slices_of(text), inverters_of(text)
     if sorted(slices) != list(range(1, 16)):
@@ -91,7 +61,6 @@ def check(text):
             raise WiringError(f"slice {k} thresholds from {units}")
         if units["P", "RF"] + units["N", "RF"] not in (28, 29) or units["P", "RC"] + units["N", "RC"] != 28:
             raise WiringError(f"slice {k} common mode from {units}")
-    check_rail_boots(text, slices)
 
 
 def test_committed_core_is_wired_right():
@@ -130,28 +99,3 @@ def test_truncated_netlist_fails():
     text = make_core.netlist()
     with pytest.raises(WiringError):
         check(text[: text.index("XS9 ")])
-
-
-def test_swapped_release_levels_fail():
-    text = make_core.netlist().replace("R1 L1 S1", "R1 LX S1").replace("RF LF SF", "RF L1 SF").replace("R1 LX S1", "R1 LF S1")
-    with pytest.raises(WiringError, match="releases"):
-        check(text)
-
-
-@pytest.mark.parametrize("first, second", [("R0", "RC"), ("RC", "R0")])
-def test_swapped_boot_sizes_fail(first, second):
-    sizes = make_core.rail_boot_sizes()
-    lines = make_core.netlist().split("\n")
-    for index, line in enumerate(lines):
-        if line.startswith(f"XB{first} "):
-            lines[index] = line.rsplit("size=", 1)[0] + f"size={sizes[second]}"
-        elif line.startswith(f"XB{second} "):
-            lines[index] = line.rsplit("size=", 1)[0] + f"size={sizes[first]}"
-    with pytest.raises(WiringError, match="size"):
-        check("\n".join(lines))
-
-
-def test_missing_rail_boot_fails():
-    text = "\n".join(line for line in make_core.netlist().split("\n") if not line.startswith("XBRF "))
-    with pytest.raises(WiringError, match="rail boots"):
-        check(text)

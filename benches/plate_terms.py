@@ -15,6 +15,8 @@ term under ZERO and trims it out with the slice's own offset; what it cannot
 see is the term in conversion minus the term under ZERO, printed per window
 as plate_shift_lsb. Rail errors are against 0 V and 0.320 V in conversion and
 against the mean of all plates under ZERO, where only differences count.
+With PLATE_TERMS_DUMP set it also saves the rails, their gate lines and
+slice 5's plates and G nodes as waves_<mode>.npz in its run folder.
 """
 
 import os

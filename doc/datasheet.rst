@@ -111,6 +111,12 @@ During calibration all rails go to VZ, which eucwin_bias makes from a divider
 of VREF switched in only while ZERO is high. The arrays push about 0.15 mA
 into VZ then, and VREF supplies 1.3 mA to the divider (bias_op).
 
+The controller takes rst_n without a synchroniser, so whatever drives it
+must release it between 0.4 and 1.0 ns after a rising CLK edge, the window
+that the stock-flow run of the controller (cal_flow) is constrained to. Its
+trim outputs change on the falling edge and must settle 0.8 ns before the
+next rising one.
+
 4. Blocks
 =========
 
@@ -150,7 +156,7 @@ self-timed phases need, and the encoder (178 against 150).
 
 The figures below are from the schematic, and the limits are the
 specification's. Those marked CI run come from `.ci/run` on a clean clone of
-commit 9613d87, with the bank's mismatch samples listed for each corner.
+commit 3449964, with the bank's mismatch samples listed for each corner.
 Those marked d66a2e0 CI come from the CI run of that commit, the last in
 which the specification's ramp ran in CI (it runs as ``make sim`` since; the
 circuit has not changed). The others name their run, a `signoff sim` run
@@ -162,12 +168,14 @@ Figure                            Limit        tt             ss_cold        ff_
 parametric gain (V/V)             >= 1.8       2.41           1.85           2.30           slice_gain, CI run
 largest trim step (mV)            <= 2.5       2.20           1.45           2.46           slice_gain, CI run
 trim range (mV)                                -28.1 / +28.1  -22.5 / +22.5  -31.7 / +34.3  slice_gain, CI run
-fine threshold error (LSB)        <= 0.4       0.88, 1.11,    1.14, 1.14,    1.25, 1.49,    bank, CI run
-                                               0.88           1.14           1.16
-coarse threshold error (LSB)      <= 0.3       0.29, 0.32,    1.14, 0.76,    0.36, 0.41,    bank, CI run
-                                               0.34           1.14           0.32
-offset sigma before trim (mV)     <= 4         7.9, 5.2, 5.0  17.9, 17.9,    9.9, 7.6, 7.3  bank, CI run
-                                  (stretch)                   16.7
+fine threshold error (LSB)        <= 0.4       1.11, 0.93,    1.49, 1.49,    1.49, 1.30,    bank, CI run
+                                               0.83           1.49           1.16
+coarse threshold error (LSB)      <= 0.3       0.22, 0.20,    1.49, 1.49,    0.41, 0.34,    bank, CI run
+                                               0.22           1.49           0.34
+offset sigma before trim (mV)     <= 4         8.7, 9.7, 7.4  45.2, 44.6,    9.8, 9.7, 9.3  bank, CI run
+                                  (stretch)                   43.9
+offset in conversion minus                     10.2, 7.8,     63, 75, 75     14.1, 10.9,    bank, CI run
+offset under ZERO, largest (mV)                7.8                           10.9
 conversion, edge to track (ns)    <= 2.2       2.21           3.57           1.64           clkgen_phases,
                                                                                             56870db
 track (ns)                        >= 1.8       1.81           0.44           2.38           clkgen_phases,
@@ -190,10 +198,23 @@ error (LSB)
 screen, coarse                                 0, 0, 0        6, 0, 2        0, 0, 0        adc_ramp, CI run
 sine, worst code error (LSB),     <= 1         1, 1                                         adc_sine, CI run
 two samples
+controller, unknown outputs       0            0                                            cal_reset, CI run
+after reset (bits)
+controller, stock flow: route     0, >= 0,     0, 0.018,                                    cal_flow, CI run
+violations, setup and hold slack  >= 0         0.127
+(ns)
 ================================= ============ ============== ============== ============== ===================
 
-The ramps run without mismatch, so their threshold errors are the systematic
-part of the bank's. At ff_hot in the fine window comparator 6 sits at
+The bank's B halves sample through a fifteenth of the refnet's bus switches
+and wiring, and it prints each comparator's offset under ZERO beside its
+offset in conversion. Their difference, up to 14 mV, is what calibration
+cannot see. Most of it comes from the plates: every group-switch gate falls
+to VSS, so plates on VREF freeze about 10 mV lower than plates on VSS, and
+the four rail bootstraps drive 14 to 47 um of switches each (design note on
+plate errors that calibration cannot see). At ss_cold every bisection ends
+at the edge of its range, so those figures measure the short track, not the
+thresholds. The ramps run without mismatch, so their threshold errors are
+the systematic part of the bank's. At ff_hot in the fine window comparator 6 sits at
 +1.12 LSB and meets comparator 7, and comparator 10 at -1.01 LSB meets
 comparator 9, which makes the two missing codes. At ss_cold the short track
 leaves the G nodes with part of the last conversion, so the coarse ramp
@@ -224,7 +245,7 @@ subcircuits compute when as, ad, ps and pd are left at zero, and estimated
 wire loads as cparasitic elements.
 
 The cost of a whole-core run is given below, from the tt ramp of the CI run
-(eight runs sharing eight cores), against the first landing's figures (its CI
+of d66a2e0 (eight runs sharing eight cores), against the first landing's figures (its CI
 sine run, and a 26 ns run with DC inputs for the rejected points and
 iterations).
 

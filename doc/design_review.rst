@@ -66,8 +66,8 @@ DR11 to DR14.
      - SHORT sampled one pin on both sides, so the calibration common mode
        followed the input.
      - Halves A and B, with bus switches that cross the B halves under SHORT.
-     - adc_ramp and adc_sine calibrate through the real bus switches.
-       A calibration with -320, 0 and +320 mV held at the input is not run yet.
+     - adc_ramp and adc_sine calibrate through the real bus switches;
+       cal_inputs calibrates three times with -320, 0 and +320 mV held.
      - open
    * - DR6
      - high
@@ -150,8 +150,8 @@ A second reading of the plan and the specification gave three more cases.
        ends.
      - The core generator wires TRIM[5(k-1)+b] and CMP[k-1] to slice k, and a
        test reads the generated netlist back.
-     - tests/test_core_wiring.py. A whole-core run with mismatch is not run yet.
-     - open
+     - tests/test_core_wiring.py; adc_sine with two mismatch samples.
+     - fixed
    * - DR16
      - high
      - The arrays push about 0.15 mA into VZ during calibration, which a
@@ -201,8 +201,9 @@ netlists, gave DR30 to DR34.
      - Fine errors of about +0.7 and -0.7 LSB at comparators 6 and 10 in every
        mismatch sample.
      - Find and remove the cause with a separating run.
-     - bank; threshold rows.
-     - open
+     - plate_terms (plate terms in conversion and under ZERO); bank offsets
+       under ZERO beside those in conversion; threshold rows.
+     - cause found; fix on branch railboot, open (ss_cold transients stop)
    * - DR20
      - high
      - V_B falls 67 mV at ss_cold under the per-cycle charge of fifteen slices.
@@ -300,13 +301,14 @@ netlists, gave DR30 to DR34.
      - Track cut to 1.6 ns; the bank feeds its B halves from its own pins.
      - Track of 1.8 ns restored; bus switch copy in the bank.
      - clkgen_phases (track_ns); bank.
-     - track fixed at tt and ff_hot; bus copy open
+     - track fixed at tt and ff_hot; bus copy in the bank, gated by the real
+       bus bootstraps
    * - DR34
      - medium
      - The cost budget was set at tt only and cannot meet a 30-minute CI.
      - 12 s at tt and 15 s at ss_cold; CI time stated against the aim.
      - adc_ramp cost figures; README.
-     - CI time stated (81 minutes in the CI run of 9613d87, without the
+     - CI time stated (64 minutes in the CI run of 3449964, without the
        0.125 LSB ramps; 132 minutes with them in that of d66a2e0); cost open
        with DR21
 
@@ -323,8 +325,22 @@ design notes. The open findings are explained below.
   ss_cold (latch_decide, 0.95 V input common mode), against 0.25 and 0.45 ns.
 * DR3, DR12 and DR19. The bank's threshold errors are given in the datasheet
   (section 5) with the CI run that made them. The systematic errors at
-  comparators 6 and 10 remain.
-* DR5. The calibration with -320, 0 and +320 mV held at the input is not run.
+  comparators 6 and 10 come from the plates: every group-switch gate falls
+  to VSS, so plates on VREF freeze about 10 mV lower than plates on VSS, and
+  the four rail bootstraps drive 14 to 47 um of switches each, so the light
+  rails' plates take more charge. Calibration ties every rail to VZ and sees
+  neither (design note on plate errors that calibration cannot see). A
+  release to each rail's own level with bootstraps sized to their lines cut
+  the nominal bank's errors from 1.00 to 0.36 LSB fine and 0.29 to 0.08 LSB
+  coarse at tt, and from 1.39 to 0.36 and 0.39 to 0.08 at ff_hot, but it
+  stopped every ss_cold transient, so it stays on branch railboot.
+* DR5. The design bench cal_inputs calibrates with -320, 0 and +320 mV held
+  at the input and bisects the fine thresholds after each. On branch
+  railboot at tt without mismatch every comparator took other trims, by one
+  to three steps that follow the held input, and the thresholds after
+  calibration ended up to 0.375 LSB apart, against 0.05 LSB. ZERO and SHORT
+  therefore do not make the calibration blind to the input; the cause is not
+  separated yet.
 * DR8 and DR17. The trim step is 2.20 mV at tt, 1.45 mV at ss_cold and
   2.46 mV at ff_hot (slice_gain), within the specification's 2.5 mV; at ff_hot
   the step from -1 to 0 is still -0.35 mV.
@@ -345,8 +361,10 @@ design notes. The open findings are explained below.
 * DR14. G reaches 1.83 to 1.84 V at full-scale coarse input (mpa_gain). No
   clamp is built yet.
 * DR15. The trim, decision and rail wiring of the generated core is checked by
-  tests that plant swapped trims, decisions and rails. The whole core has not
-  been run with mismatch in its slices.
+  tests that plant swapped trims, decisions and rails. adc_sine runs the
+  whole core with the two fixed-seed mismatch samples of its row, so the
+  controller trims fifteen mismatched slices through the core's own wiring
+  (worst code error 1 LSB in both, CI run of 3449964).
 * DR16. The switched VZ divider (about 250 ohm, 1.3 mA from VREF while ZERO is
   high) moves by 8 to 10 mV under the 0.15 mA of calibration (bias_op),
   against about 5 mV in the error budget.

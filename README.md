@@ -31,7 +31,7 @@ offsets through a signed 5-bit load-capacitor trim in each latch.
 
 Every figure is from the schematic (no layout is drawn yet). The limits are
 the specification's. The runs are named in the last column: *CI run* is
-`.ci/run` on a clean clone of commit 9613d87; the specification's ramps of
+`.ci/run` on a clean clone of commit 3449964; the specification's ramps of
 0.125 LSB a sample ran last in CI on commit d66a2e0 (the circuit has not
 changed since), and now run outside CI as `make sim`; the other runs are
 `signoff sim` runs outside CI on the commit named.
@@ -54,9 +54,11 @@ changed since), and now run outside CI as `make sim`; the other runs are
 | Power, fine window (mW) | at most 4.6 | 2.60 | | | adc_ramp, CI run |
 | Screen, 1 LSB a sample, fine: codes not seen, bubbles, worst code error | | 3, 0, 1 | 8, 1, 13 | 3, 0, 1 | adc_ramp, CI run |
 | Screen, 1 LSB a sample, coarse: codes not seen, bubbles, worst code error | | 0, 0, 0 | 6, 0, 2 | 0, 0, 0 | adc_ramp, CI run |
-| CPU per whole-core cycle in the screen (s), fine and coarse | | 24.9, 25.5 | 23.2, 23.8 | 22.9, 23.7 | adc_ramp, CI run |
+| CPU per whole-core cycle in the screen (s), fine and coarse | | 18.2, 18.0 | 16.8, 17.2 | 16.5, 16.8 | adc_ramp, CI run |
 | Near-Nyquist sine, worst code error, two samples (LSB) | at most 1 | 1, 1 | | | adc_sine, CI run |
 | Power, fine window, sine (mW) | | 2.66, 2.66 | | | adc_sine, CI run |
+| Controller: unknown outputs after reset (bits) | 0 | 0 | | | cal_reset, CI run |
+| Controller, stock flow: route violations; worst setup and hold slack at the slow and fast corners (ns) | 0; at least 0 | 0; 0.018, 0.127 | | | cal_flow, CI run |
 
 The ss_cold ramp in the fine window was killed by the kernel for lack of
 memory in the CI run of d66a2e0 (each whole-core run then kept all of its
@@ -69,40 +71,53 @@ figure of the specification.
 
 ### CI run
 
-The CI run of commit 9613d87 (`.ci/run` on a clean clone with an empty HOME)
+The CI run of commit 3449964 (`.ci/run` on a clean clone with an empty HOME)
 ended SIGNOFF OPEN for eucwin and eucwin_slice: every failing row is on the
-pending list. Its wall time was 4,843 s (81 minutes), against the
-specification's aim of 30 minutes and the plan's expectation of about 60
-minutes on 8 cores. The locked rows put the bank first: its nine runs (three
-corners, three mismatch samples) take eight cores for 25 to 29 minutes, and the
+pending list. Its wall time was 3,845 s (64 minutes), against the
+specification's aim of 30 minutes. The locked rows put the bank first: its
+nine runs (three corners, three mismatch samples) take eight cores, and the
 ninth runs beside the six adc_ramp runs (calibration and the 1 LSB screen,
-about 70 cycles, 27 to 30 minutes), the three slice_gain runs and the two sine
-runs (31 minutes each). The longest single runs were the two sine runs,
-31 minutes each, and the bank at tt, 29 minutes.
+about 70 cycles), the three slice_gain runs, the two sine runs and the
+controller's reset test and stock flow (about 2 minutes). The CPU per
+whole-core cycle in this run, 16.5 to 18.2 s, is lower than the 23 to 25 s
+of the CI run of 9613d87 on the same circuit. The CPU per Newton iteration
+has varied by up to 25 % with the machine's load before (design note on the
+whole-core simulation time), and this run was not profiled.
 
 The specification's ramps do not run in CI. In the CI run of d66a2e0 the six
 of them took 81 to 97 minutes each after the bank, and CI 7,922 s, past its
-limit of two hours; a whole-core cycle costs 27 to 32 s of CPU, 2.2 to 2.7
-times the plan's 12 s, because PSP evaluation takes 70 % of the CPU and the
-drivers' edges set about 320 accepted and 120 rejected time points a cycle,
-and no simulator setting or drive change that was tried holds (design note
-on the whole-core simulation time, sections 4 and 6). The ramp rows
-therefore stand pending with the figures above, and `make sim` runs them.
+limit of two hours; a whole-core cycle costs 27 to 32 s of CPU under that
+load, 2.2 to 2.7 times the plan's 12 s, because PSP evaluation takes 70 % of
+the CPU and the drivers' edges set about 320 accepted and 120 rejected time
+points a cycle, and no simulator setting or drive change that was tried
+holds (design note on the whole-core simulation time, sections 4 and 6). The
+ramp rows therefore stand pending with the figures above, and `make sim`
+runs them.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Worst fine threshold error, three samples (LSB) | at most 0.4 | 0.88, 1.11, 0.88 | 1.14, 1.14, 1.14 | 1.25, 1.49, 1.16 |
-| Worst coarse threshold error (LSB) | at most 0.3 | 0.29, 0.32, 0.34 | 1.14, 0.76, 1.14 | 0.36, 0.41, 0.32 |
+| Worst fine threshold error, three samples (LSB) | at most 0.4 | 1.11, 0.93, 0.83 | 1.49, 1.49, 1.49 | 1.49, 1.30, 1.16 |
+| Worst coarse threshold error (LSB) | at most 0.3 | 0.22, 0.20, 0.22 | 1.49, 1.49, 1.49 | 0.41, 0.34, 0.34 |
+| Offset sigma before trim (mV) | at most 4 (stretch) | 8.7, 9.7, 7.4 | 45.2, 44.6, 43.9 | 9.8, 9.7, 9.3 |
+| Largest offset in conversion minus offset under ZERO (mV) | | 10.2, 7.8, 7.8 | 63, 75, 75 | 14.1, 10.9, 10.9 |
 
-The threshold errors are the next piece of work. The fine-window pattern of
-the bank (+0.5 to +0.8 LSB below comparator 8, -0.3 to -0.8 LSB above it,
-largest at comparators 6 and 10) appears in the ramp without mismatch too:
-at ff_hot comparator 6 sits at +1.12 LSB and meets comparator 7, and
-comparator 10 at -1.01 LSB meets comparator 9, which makes the two missing
-codes of the full ramp (CI run of d66a2e0). At ss_cold the conversion takes 3.6 ns, because the completion margin
-must cover the latch's decision of 0.1 mV (about 1.0 ns there), so the track
-is 0.44 ns and part of the last sample stays on G. Every open item is listed
-with its reason in `signoff/pending`, which CI prints.
+The bank's B halves now sample through a fifteenth of the refnet's bus
+switches, its phase and gate lines carry the core's wiring, and it prints
+each comparator's offset under ZERO beside its offset in conversion. The
+fine-window errors come from the plates, not the latch: every group-switch
+gate falls to VSS, so plates on VREF freeze about 10 mV lower than plates on
+VSS, and the four rail bootstraps drive 14 to 47 um of switches each;
+calibration ties every rail to VZ and sees neither (design note on plate
+errors that calibration cannot see, bench plate_terms). Rail bootstraps that
+release to their own rail's level and are sized to their lines brought the
+bank without mismatch from 1.00 to 0.36 LSB fine and from 0.29 to 0.08 LSB
+coarse at tt, and from 1.39 to 0.36 and 0.39 to 0.08 at ff_hot, but every
+ss_cold transient stopped with them, so they wait on branch railboot. At
+ss_cold the conversion takes 3.6 ns, because the completion margin must
+cover the latch's decision of 0.1 mV (about 1.0 ns there), so the track is
+0.44 ns, part of the last sample stays on G, and every bisection ends at the
+edge of its range. Every open item is listed with its reason in
+`signoff/pending`, which CI prints.
 
 ## Use
 
@@ -139,6 +154,11 @@ yet are listed with their reasons in `signoff/pending`, which CI prints.
 CI also runs `signoff run signoff/eucwin_slice.toml`, the configuration of the
 drawn comparator slice, whose layout and slice_alone bench do not exist yet.
 
+Besides ngspice with its shared library, Verilator and the IHP SG13G2 kit
+under PDK_ROOT, the benches need Icarus Verilog (cal_reset) and
+OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) with OpenROAD
+and Yosys on the PATH (cal_flow); `.ci/run` checks for each before it starts.
+
 `python3 benches/crossings.py` runs the shortest block benches at five corner
 crossings outside CI (slow and hot at low supply, fast at low supply hot and
 cold, and transistors against passives of the other corner).
@@ -149,6 +169,7 @@ cold, and transistors against passives of the other corner).
 |---|---|
 | spice/ | one hand-written subcircuit per block; the core is generated by make_core.py |
 | rtl/ | calibration controller and its d_cosim wrapper |
+| flow/ | settings and scripts for the controller's stock OpenROAD flow (cal_flow) |
 | benches/ | ngspice decks and command benches |
 | python/eucwin/ | measurement code: thresholds, codes, the stepped ngspice session |
 | tests/ | pytest tests, with their inputs in tests/cases/ |

@@ -103,6 +103,20 @@ the met row calibration_cycles without a figure, so the fix stays on branch
 railboot until the ss_cold transient converges with it. Its bank figures at
 ss_cold would in any case measure the short track more than the thresholds.
 
+Copies of that adc_ramp deck run to 34 ns separate the parts only roughly,
+because the stop moves with small changes: with every rail bootstrap at
+full size, and with the fall detector removed (fall path always on, no
+hold), the run passed; with the detector but no hold it stopped at 32.2 ns
+as the fix did, and with LOW tied to VSS on every rail at 20.2 ns. With
+every rail bootstrap at full size the whole ss_cold adc_ramp then ran to
+its end in both windows (48 calibration cycles; screen of 1 LSB: 7 codes not
+seen in either window, worst code error 4 LSB fine and 2 LSB coarse, against
+8 and 13 and 6 and 2 in the core), and so did the ss_cold bank without
+mismatch (all outside CI, branch railboot with the sizes set to 1.0). Equal
+sizes keep the release to the rail's level but give up the equal boost of
+the four lines, so the next step is that version's bank and slice_gain at
+the three corners.
+
 6. Bench found on the way
 -------------------------
 

@@ -111,7 +111,8 @@ as the fix did, and with LOW tied to VSS on every rail at 20.2 ns. With
 every rail bootstrap at full size the whole ss_cold adc_ramp then ran to
 its end in both windows (48 calibration cycles; screen of 1 LSB: 7 codes not
 seen in either window, worst code error 4 LSB fine and 2 LSB coarse, against
-8 and 13 and 6 and 2 in the core), and so did the ss_cold bank without
+8 codes and 13 LSB fine and 6 codes and 2 LSB coarse in the core, CI run of
+3449964), and so did the ss_cold bank without
 mismatch (all outside CI, branch railboot with the sizes set to 1.0). Equal
 sizes keep the release to the rail's level but give up the equal boost of
 the four lines, so the next step is that version's bank and slice_gain at

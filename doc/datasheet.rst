@@ -205,7 +205,9 @@ violations, setup and hold slack  >= 0         0.127
 (ns)
 ================================= ============ ============== ============== ============== ===================
 
-The bank's B halves sample through a fifteenth of the refnet's bus switches
+At ff_hot the first sample's fine error of 1.49 LSB is comparator 6 at the
+end of the bisection's span of 1.5 LSB, so it is at least that. The bank's B
+halves sample through a fifteenth of the refnet's bus switches
 and wiring, and it prints each comparator's offset under ZERO beside its
 offset in conversion. Their difference, up to 14 mV, is what calibration
 cannot see. Most of it comes from the plates: every group-switch gate falls

@@ -1,6 +1,8 @@
 Plate errors that calibration cannot see
 ========================================
 
+Every figure in this note is from the schematic; no layout is drawn yet.
+
 1. Failure
 ----------
 

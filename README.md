@@ -101,7 +101,9 @@ runs them.
 | Offset sigma before trim (mV) | at most 4 (stretch) | 8.7, 9.7, 7.4 | 45.2, 44.6, 43.9 | 9.8, 9.7, 9.3 |
 | Largest offset in conversion minus offset under ZERO (mV) | | 10.2, 7.8, 7.8 | 63, 75, 75 | 14.1, 10.9, 10.9 |
 
-The bank's B halves now sample through a fifteenth of the refnet's bus
+At ff_hot the first sample's 1.49 LSB is comparator 6 at the end of the
+bisection's span of 1.5 LSB, so its error is at least that. The bank's B
+halves now sample through a fifteenth of the refnet's bus
 switches, its phase and gate lines carry the core's wiring, and it prints
 each comparator's offset under ZERO beside its offset in conversion. The
 fine-window errors come from the plates, not the latch: every group-switch

@@ -24,7 +24,8 @@ RLOAD     vb    0     45k
 
 .control
 * A failed operating point must stop the run, so the transient fallback is
-* switched off.
+* switched off: its step field is 0, while direct iteration, gmin stepping
+* and source stepping stay on.
 optran 1 1 1 0 1u 0
 save vdd vb
 

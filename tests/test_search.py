@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from eucwin.measure import MeasureError
-from eucwin.search import find_thresholds
+from eucwin.search import SearchFaults, find_thresholds
 
 
 def comparators(thresholds, calls=None):
@@ -76,3 +76,39 @@ def test_bad_ranges_fail():
         find_thresholds(comparators([0]), [-1, 0], [1], 0.1)
     with pytest.raises(MeasureError):
         find_thresholds(comparators([0]), [float("nan")], [1], 0.1)
+
+
+# ---------------------------------------------------------------- faults
+def test_clean_search_has_no_fault():
+    faults = SearchFaults()
+    faults.unbracketed("fine", find_thresholds(comparators([0.001, -0.002]), [-0.01, -0.01], [0.01, 0.01], 1e-4))
+    faults.off_rail("fine", [])
+    faults.check()
+
+
+def test_each_fault_names_case_and_comparator():
+    faults = SearchFaults()
+    faults.late("calibration", 14e-9)
+    faults.off_rail("coarse", np.array([3]))
+    faults.unbracketed("fine", find_thresholds(comparators([0.0, 0.02]), [-0.01, -0.01], [0.01, 0.01], 1e-4))
+    with pytest.raises(MeasureError) as raised:
+        faults.check()
+    text = str(raised.value)
+    assert "calibration: the conversion of the edge at 14.0 ns was late" in text
+    assert "coarse: comparator 3 left its decision between the rails" in text
+    assert "fine: comparator 2 did not bracket" in text
+    assert "comparator 1 did not" not in text
+
+
+def test_unbracketed_comparator_is_named_in_both_orders():
+    for truth, number in (([0.02, 0.0], 1), ([0.0, 0.02], 2)):
+        faults = SearchFaults()
+        faults.unbracketed("offset", find_thresholds(comparators(truth), [-0.01, -0.01], [0.01, 0.01], 1e-4))
+        with pytest.raises(MeasureError, match=f"offset: comparator {number} did not bracket"):
+            faults.check()
+
+
+def test_garbled_thresholds_fail():
+    faults = SearchFaults()
+    with pytest.raises(AttributeError):
+        faults.unbracketed("fine", [0.1, 0.2])

@@ -60,3 +60,31 @@ def _decisions(reads, count):
             raise MeasureError(f"decisions must be 0 or 1, got {array.tolist()}")
         array = array.astype(bool)
     return array
+
+
+# ---------------------------------------------------------------- faults
+class SearchFaults:
+    """Cases that leave a bench without a figure.
+
+    A conversion that started or ended late, a decision left between the
+    rails and a threshold that its bisection never bracketed each name the
+    case (the search under way) and the comparator, numbered from 1.
+    """
+
+    def __init__(self):
+        self.found = []
+
+    def late(self, case, edge):
+        self.found.append(f"{case}: the conversion of the edge at {edge * 1e9:.1f} ns was late")
+
+    def off_rail(self, case, comparators):
+        for number in comparators:
+            self.found.append(f"{case}: comparator {number} left its decision between the rails")
+
+    def unbracketed(self, case, thresholds):
+        for index in np.flatnonzero(~np.asarray(thresholds.bracketed, dtype=bool)):
+            self.found.append(f"{case}: comparator {index + 1} did not bracket its threshold")
+
+    def check(self):
+        if self.found:
+            raise MeasureError("; ".join(self.found))

@@ -15,7 +15,7 @@ RANGE   ?= 0
 SEED    ?= 1
 CONFIG  := signoff/eucwin.toml
 
-.PHONY: all cosim generated test sim cal settings signoff clean
+.PHONY: all cosim generated test try sim cal settings signoff clean
 
 all: cosim generated test
 
@@ -52,30 +52,44 @@ generated:
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-# The whole ADC at one corner: calibration, then the specification's ramp of
-# 0.125 LSB a sample across the window (adc_ramp_full, about 97 minutes)
-sim: cosim
-	signoff sim $(CONFIG) adc_ramp_full --corner $(CORNER) --at window=$(RANGE)
+# Each target keeps its runs under OUT, so that runs started side by side
+# need only their own OUT.
+OUT     ?= build/runs
 
-# Fifteen slices under the mismatch of draw SEED: trims, thresholds before and after.
+# The clock generator and the slice gain bench at the typical corner: a short
+# look at the ADC converting
+try: cosim
+	signoff sim $(CONFIG) clkgen_phases slice_gain --corner tt -j 2 --out $(OUT)/try
+
+# The whole ADC at one corner: calibration, then the specification's ramp of
+# 0.125 LSB a sample across the window (adc_ramp)
+sim: cosim
+	$(PYTHON) benches/watch.py $(OUT)/sim \
+	    signoff sim $(CONFIG) adc_ramp --corner $(CORNER) --at window=$(RANGE) --out $(OUT)/sim
+
+# Fifteen slices under the mismatch of draw SEED: trims, thresholds before and
+# after. signoff exits 1 when a row is unmet, and the table is printed anyway.
 cal: cosim
-	signoff sim $(CONFIG) bank --corner $(CORNER) --samples 2 --seed $(SEED)
-	cat build/signoff/eucwin.sim.bank/spec/bank/*/bank_table.txt
+	-$(PYTHON) benches/watch.py $(OUT)/cal \
+	    signoff sim $(CONFIG) bank --corner $(CORNER) --samples 2 --seed $(SEED) --out $(OUT)/cal
+	cat $(OUT)/cal/spec/bank/*/bank_table.txt
 
 # The bank's thresholds with the trims held, under the simulator options in use
-# and under the former ones (no KLU, 10 Gohm shunts), at tt with two mismatch draws.
-OLD_OPTIONS := method=gear reltol=2e-4 trtol=10 xtrtol=10 rshunt=1e10
-RUNS        := spec/settings_check
+# and under the reference reltol of 1e-4, at tt with two mismatch draws; each
+# threshold must agree within 0.02 LSB.
+REFERENCE_OPTIONS := method=gear reltol=1e-4 trtol=10 xtrtol=10 rshunt=1e9 klu
+RUNS              := spec/settings_check
 
 settings: cosim
 	mkdir -p $(BUILD)
-	sed 's/^options = .*/options = "$(OLD_OPTIONS)"/' $(CONFIG) > $(BUILD)/settings_old.toml
-	signoff sim $(CONFIG) settings_check --corner tt --samples 2
-	signoff sim $(BUILD)/settings_old.toml settings_check --corner tt --samples 2
+	sed 's/^options = .*/options = "$(REFERENCE_OPTIONS)"/' $(CONFIG) > $(BUILD)/settings_reference.toml
+	signoff sim $(CONFIG) settings_check --corner tt --samples 2 -j 2 --out $(OUT)/settings
+	signoff sim $(BUILD)/settings_reference.toml settings_check --corner tt --samples 2 -j 2 \
+	    --out $(OUT)/settings_reference
 	for sample in 1 2; do \
 	    $(PYTHON) benches/settings_compare.py \
-	        build/signoff/settings_old.sim.settings_check/$(RUNS)/tt_sample_$$sample/thresholds.txt \
-	        build/signoff/eucwin.sim.settings_check/$(RUNS)/tt_sample_$$sample/thresholds.txt || exit 1; \
+	        $(OUT)/settings_reference/$(RUNS)/tt_sample_$$sample/thresholds.txt \
+	        $(OUT)/settings/$(RUNS)/tt_sample_$$sample/thresholds.txt || exit 1; \
 	done
 
 signoff: cosim

@@ -30,20 +30,48 @@ RINN  inns  innc  100
 + v(cmp8) v(cmp9) v(cmp10) v(cmp11) v(cmp12) v(cmp13) v(cmp14)
 + i(VSUP) i(VREFS)
 .tran 100p {tstart+(nsamp+1)*tck}
-.meas tran ramp_samples  param='nsamp'
-.meas tran ramp_step_lsb param='step_lsb'
-.meas tran t_done  when v(done)={vdd/2} rise=1
-.meas tran cal_cycles param='floor((t_done-trst)/tck+0.5)'
-.meas tran i_vdd   avg i(VSUP)  from={tstart} to={tstart+nsamp*tck}
-.meas tran i_vref  avg i(VREFS) from={tstart} to={tstart+nsamp*tck}
-.meas tran power_mw param='(-i_vdd*vdd+abs(i_vref*0.32))*1e3'
+.csparam t_cycle={tck} t_reset={trst} t_first={tstart} t_last={tstart+nsamp*tck}
+.csparam t_end={tstart+(nsamp+1)*tck} samples={nsamp} step={step_lsb} supply={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-run
+
+* A line every ten cycles shows the run's progress in its log. The measures
+* come after the last stop, because a deck's .meas cards are taken at the
+* first one.
+let cycles = floor(t_end/t_cycle)
+let mark = 10
+let started = 0
+while mark < cycles
+  let t_mark = mark*t_cycle
+  stop when time = $&t_mark
+  if started = 0
+    run
+    let started = 1
+  else
+    resume
+  end
+  delete all
+  echo "progress: cycle $&mark of $&cycles"
+  let mark = mark + 10
+end
+resume
 rusage all
+
+let half = supply/2
+meas tran t_done when v(done)=$&half rise=1
+let cal_cycles = floor((t_done-t_reset)/t_cycle+0.5)
+meas tran i_vdd avg i(VSUP) from=$&t_first to=$&t_last
+meas tran i_vref avg i(VREFS) from=$&t_first to=$&t_last
+let power_mw = (-i_vdd*supply+abs(i_vref*0.32))*1e3
+let ramp_samples = samples
+let ramp_step_lsb = step
+print ramp_samples
+print ramp_step_lsb
+print cal_cycles
+print power_mw
 wrdata adc.txt v(inpc) v(innc) v(xcore.trkg) v(done) v(d0) v(d1) v(d2) v(d3) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7) v(cmp8) v(cmp9) v(cmp10) v(cmp11) v(cmp12) v(cmp13) v(cmp14)
 * batch mode would run the .tran card again after this block
 quit

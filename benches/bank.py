@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 import minicore  # noqa: E402
 from eucwin import measure  # noqa: E402
-from eucwin.search import find_thresholds  # noqa: E402
+from eucwin.search import SearchFaults, find_thresholds  # noqa: E402
 from eucwin.session import Session, SimulationError  # noqa: E402
 
 SLICES = 15
@@ -34,6 +34,10 @@ CAL_CYCLES = 56
 SETTLE_AFTER_DONE = 3
 ZERO_SETTLE = 3
 OFFSET_SPAN = 0.05
+# After calibration the spans cover the trim range (about +/-28 mV), so a
+# comparator whose trim ran to an end still brackets its threshold.
+FINE_SPAN = 0.030
+COARSE_SPAN = 0.060
 RESOLUTION = {"fine": 0.25e-3, "coarse": 1.0e-3, "offset": 0.8e-3}
 
 
@@ -64,23 +68,27 @@ class Bank:
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
         self.next_edge = FIRST_EDGE
-        self.late = 0
-        self.off_rail = 0
+        self.case = "start"
+        self.faults = SearchFaults()
+        self.cycles = 0
 
     def cycle(self):
         """Run to the next rising edge, on until TRKG falls (the sample is taken),
-        then on until TRKG rises and the decisions are held. A conversion that
-        does not start or end in time counts as late."""
+        then on until GRST rises (G's loop has ended) and the decisions are held.
+        A conversion that does not start or end in time counts as late."""
         edge = self.next_edge
         self.session.advance(edge)
         started = self.session.advance_until("v(trkg)", self.vdd / 2, edge + SAMPLE_LIMIT, falling=True)
         if started >= edge + SAMPLE_LIMIT - 1e-12:
-            self.late += 1
+            self.faults.late(self.case, edge)
         else:
-            ended = self.session.advance_until("v(trkg)", self.vdd / 2, edge + CONVERSION_LIMIT)
+            ended = self.session.advance_until("v(grst)", self.vdd / 2, edge + CONVERSION_LIMIT)
             if ended >= edge + CONVERSION_LIMIT - 1e-12:
-                self.late += 1
+                self.faults.late(self.case, edge)
         self.next_edge += PERIOD
+        self.cycles += 1
+        if self.cycles % 10 == 0:
+            print(f"progress: cycle {self.cycles}, {self.case}", flush=True)
 
     def apply(self, levels):
         for j, level in enumerate(levels):
@@ -92,8 +100,16 @@ class Bank:
         self.apply(levels)
         self.cycle()
         held = np.array([self.session.last(f"cmp{j}") for j in range(SLICES)])
-        self.off_rail += int(np.count_nonzero((held > 0.1 * self.vdd) & (held < 0.9 * self.vdd)))
+        between = (held > 0.1 * self.vdd) & (held < 0.9 * self.vdd)
+        self.faults.off_rail(self.case, np.flatnonzero(between) + 1)
         return held > self.vdd / 2
+
+    def search(self, case, lows, highs, resolution):
+        """Thresholds of every slice, with the case named in any fault."""
+        self.case = case
+        found = find_thresholds(self.decisions, lows, highs, resolution)
+        self.faults.unbracketed(case, found)
+        return found
 
 
 def main():
@@ -102,19 +118,20 @@ def main():
     (folder / "bank.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
     session = Session(folder / "bank.log")
     session.load(folder / "bank.sp")
+    session.command(minicore.POWER_UP)
     bank = Bank(session, vdd)
     bank.cycle()
 
     # offsets before trim, in conversion and under ZERO with SHORT low
     ideal = measure.ideal_thresholds("fine")
-    before = find_thresholds(bank.decisions, ideal - OFFSET_SPAN, ideal + OFFSET_SPAN, RESOLUTION["offset"])
+    before = bank.search("offset search", ideal - OFFSET_SPAN, ideal + OFFSET_SPAN, RESOLUTION["offset"])
     offsets = before.values - ideal
     session.alter("vzf", vdd)
     bank.apply(np.zeros(SLICES))
     for _ in range(ZERO_SETTLE):
         bank.cycle()
-    zeroed = find_thresholds(bank.decisions, -OFFSET_SPAN * np.ones(SLICES), OFFSET_SPAN * np.ones(SLICES),
-                             RESOLUTION["offset"])
+    zeroed = bank.search("offset search under ZERO", -OFFSET_SPAN * np.ones(SLICES), OFFSET_SPAN * np.ones(SLICES),
+                         RESOLUTION["offset"])
     session.alter("vzf", 0.0)
 
     # calibration by the controller
@@ -122,6 +139,7 @@ def main():
     session.alter("vsel", vdd)
     session.alter("vrst", vdd)
     released = bank.next_edge - PERIOD
+    bank.case = "calibration"
     done_at = None
     for count in range(CAL_CYCLES):
         bank.cycle()
@@ -140,7 +158,7 @@ def main():
     trim_values = [sum(bit << place for place, bit in enumerate(word[:4])) - 16 * word[4] for word in trims]
 
     # thresholds after calibration
-    fine = find_thresholds(bank.decisions, ideal - 1.5 * 0.010, ideal + 1.5 * 0.010, RESOLUTION["fine"])
+    fine = bank.search("fine thresholds", ideal - FINE_SPAN, ideal + FINE_SPAN, RESOLUTION["fine"])
     # The window changes with every input already at its coarse ideal, so the
     # first coarse trial does not follow a step of up to 210 mV.
     coarse_ideal = measure.ideal_thresholds("coarse")
@@ -148,17 +166,17 @@ def main():
     bank.apply(coarse_ideal)
     for _ in range(2):
         bank.cycle()
-    coarse = find_thresholds(bank.decisions, coarse_ideal - 1.5 * 0.040, coarse_ideal + 1.5 * 0.040,
-                                     RESOLUTION["coarse"])
+    coarse = bank.search("coarse thresholds", coarse_ideal - COARSE_SPAN, coarse_ideal + COARSE_SPAN,
+                         RESOLUTION["coarse"])
 
     fine_errors = measure.threshold_errors(fine.values, "fine")
     coarse_errors = measure.threshold_errors(coarse.values, "coarse")
-    unbracketed = sum(int(np.count_nonzero(~found.bracketed)) for found in (before, zeroed, fine, coarse))
     with open(folder / "bank_table.txt", "w") as table:
         table.write("comparator offset_mv offset_zero_mv trim fine_error_lsb coarse_error_lsb\n")
         for j in range(SLICES):
             table.write(f"{j + 1} {offsets[j] * 1e3:+.3f} {zeroed.values[j] * 1e3:+.3f} {trim_values[j]:+d} "
                         f"{fine_errors[j]:+.4f} {coarse_errors[j]:+.4f}\n")
+    bank.faults.check()
     print(f"reset released at {released:.4e} s, done after {done_at} cycles")
     print(f"fine_error_lsb = {np.max(np.abs(fine_errors)):.4f}")
     print(f"coarse_error_lsb = {np.max(np.abs(coarse_errors)):.4f}")
@@ -166,9 +184,6 @@ def main():
     print(f"offset_max_mv = {np.max(np.abs(offsets)) * 1e3:.4f}")
     print(f"zero_shift_max_mv = {np.max(np.abs(offsets - zeroed.values)) * 1e3:.4f}")
     print(f"trim_spread = {max(trim_values) - min(trim_values)}")
-    print(f"unbracketed_thresholds = {unbracketed}")
-    print(f"late_conversions = {bank.late}")
-    print(f"decisions_off_rail = {bank.off_rail}")
 
 
 if __name__ == "__main__":

@@ -18,15 +18,18 @@ XBIAS     vref  zero  vb  vz  vdd 0 eucwin_bias
 RGSW      vb    gsw   50
 CGSW      gsw   0     8p
 
-* Per-cycle charge of fifteen slices from 1 us on: 0.3 pC every 4 ns (30 G
-* switches and the VB bootstrap) drawn in 0.2 ns, 75 uA on average.
+* Per-cycle charge from 1 us on: 0.3 pC every 4 ns for the fifteen slices'
+* T and G switches and their bootstraps, drawn in 0.2 ns, and 0.58 pC for the
+* freeze driver's boot capacitor (frz_drive), drawn in 0.3 ns after the
+* freeze; 220 uA on average.
 IBURST    vb    0     DC 0 PULSE(0 1.5m 1u 50p 50p 150p 4n 1500)
+IFRZ      vb    0     DC 0 PULSE(0 1.93m 1.0013u 50p 50p 250p 4n 1500)
 
 * 20 uA step on top of the charge, from 3 us to 5 us
 ISTEP     vb    0     DC 0 PWL(0 0 3u 0 3.01u 20u 5u 20u 5.01u 0)
 
 * The small-signal runs replace the charge by its switched-capacitor
-* resistance, 0.3 pC every 4 ns at 0.92 V. Open in the other runs.
+* resistance, 0.88 pC every 4 ns at 0.92 V. Open in the other runs.
 RSC       vb    0     1e12
 
 * swept load for the load capacity
@@ -59,11 +62,11 @@ while state < 3
     alter istep dc = 0
   end
   if state = 1
-    alter rsc = 12.3k
+    alter rsc = 4.2k
     alter istep dc = 0
   end
   if state = 2
-    alter rsc = 12.3k
+    alter rsc = 4.2k
     alter istep dc = 20u
   end
 

@@ -21,7 +21,7 @@ IARR      0     vz    dc 0
 * A lone varactor-sized device, swept at 50 mV drain bias for its threshold.
 VPG       pg    0     0
 VPD       pd    0     0.05
-XPROBE    pd    pg    0   0   sg13_lv_nmos w=3.5u l=1u ng=2
+XPROBE    pd    pg    0   0   sg13_lv_nmos w=7u   l=0.5u ng=4
 
 .control
 * A failed operating point must stop the run, so the transient fallback is
@@ -55,12 +55,10 @@ dowhile k < length(gm)
 end
 let vth = vx - idx/gmx - 0.025
 
-* G falls by alpha (0.6 V - 0.14 V) in the reference phase; alpha is taken at
-* its typical value from mpa_gain.
-let alpha_typ    = 0.77
+* The overdrive before the boost depends on alpha at each corner, so mpa_gain
+* prints it.
 let vb_op        = op1.vb
 let vb_minus_vth = vb_op - vth
-let ov_after_ref = vb_minus_vth - alpha_typ*(0.6 - 0.14)
 let headroom     = op1.vdd - vb_op
 let bias_ua      = -op1.vsup#branch*1e6
 let bias_uw      = bias_ua*op1.vdd
@@ -74,7 +72,6 @@ let vref_zero    = op2.vref
 echo "vb = $&vb_op"
 echo "vth = $&vth"
 echo "vb_minus_vth = $&vb_minus_vth"
-echo "ov_after_ref = $&ov_after_ref"
 echo "vdd_minus_vb = $&headroom"
 echo "vz = $&vz_zero"
 echo "vz_units = $&vz_units"

@@ -36,7 +36,8 @@ X5   EN S5 VDD VSS boot_cell
 * ------------------------------------------------------------------ figures
 * Power is the VDD average over one period, shared by the five drivers.
 * Turn-on is the time from EN at VDD/2 to 90% (and 50%) of the final
-* V(GATE)-V(SRC). Oxide voltage is the largest of |VGS|, |VGD| and |VGB| over all devices,
+* V(GATE)-V(SRC). The release kick is the largest excursion of SRC from its
+* held level after EN falls. Oxide voltage is the largest of |VGS|, |VGD| and |VGB| over all devices,
 * except that VGB of the two NMOS gated by GATE is left out while their
 * channel is inverted (VGS above 0.5 V), because the channel then carries
 * the gate field. That VGB is printed on its own.
@@ -50,6 +51,7 @@ let oxide     = vector(5)
 let body_inv  = vector(5)
 let disturb   = vector(5)
 let turn_half = vector(5)
+let kick      = vector(5)
 let k = 0
 foreach inst x1 x2 x3 x4 x5
   let gate = v({$inst}.gate)
@@ -70,6 +72,10 @@ foreach inst x1 x2 x3 x4 x5
   meas tran src_low min src from=4.4n to=8.4n
   meas tran src_high max src from=4.4n to=8.4n
   let disturb[k] = 1000*(src_high-src_low)
+  meas tran src_held find src at=6.45n
+  meas tran rel_low min src from=6.45n to=8.4n
+  meas tran rel_high max src from=6.45n to=8.4n
+  let kick[k] = 1000*max(src_held-rel_low, rel_high-src_held)
   let boosted[k] = lift_end
   let turn_on[k] = 1e9*t_on
   let inverted = (gate-bot) gt 0.5
@@ -107,6 +113,7 @@ let turn_on_half_ns     = vecmax(turn_half)
 let max_oxide_v         = vecmax(oxide)
 let max_vgb_inverted_v  = vecmax(body_inv)
 let src_disturb_mv      = vecmax(disturb)
+let src_kick_release_mv = vecmax(kick)
 let lift_0v0 = boosted[0]
 let lift_0v14 = boosted[1]
 let lift_0v6 = boosted[2]
@@ -123,6 +130,7 @@ echo "turn_on_half_ns = $&turn_on_half_ns"
 echo "max_oxide_v = $&max_oxide_v"
 echo "max_vgb_inverted_v = $&max_vgb_inverted_v"
 echo "src_disturb_mv = $&src_disturb_mv"
+echo "src_kick_release_mv = $&src_kick_release_mv"
 echo "power_per_boot_uw = $&power_per_boot_uw"
 .endc
 .end

@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 import bank  # noqa: E402
+import minicore  # noqa: E402
 from eucwin import measure  # noqa: E402
-from eucwin.search import find_thresholds  # noqa: E402
 from eucwin.session import Session, SimulationError  # noqa: E402
 
 LEVELS = (-0.320, 0.0, 0.320)
@@ -53,6 +53,7 @@ def main():
     (folder / "bank.sp").write_text(bank.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
     session = Session(folder / "bank.log")
     session.load(folder / "bank.sp")
+    session.command(minicore.POWER_UP)
     slices = bank.Bank(session, vdd)
     slices.cycle()
     session.alter("vsel", vdd)
@@ -60,10 +61,10 @@ def main():
     ideal = measure.ideal_thresholds("fine")
     trims, thresholds = {}, {}
     for level in LEVELS:
+        slices.case = f"calibration at {level * 1e3:+.0f} mV"
         trims[level] = calibrate(slices, session, vdd, level)
-        found = find_thresholds(slices.decisions, ideal - 1.5 * 0.010, ideal + 1.5 * 0.010, bank.RESOLUTION["fine"])
-        if not found.all_bracketed:
-            raise measure.MeasureError(f"thresholds after calibration at {level * 1e3:+.0f} mV not bracketed")
+        found = slices.search(f"fine thresholds after calibration at {level * 1e3:+.0f} mV",
+                              ideal - bank.FINE_SPAN, ideal + bank.FINE_SPAN, bank.RESOLUTION["fine"])
         thresholds[level] = found.values
 
     with open(folder / "cal_inputs_table.txt", "w") as table:
@@ -71,13 +72,12 @@ def main():
         for j in range(bank.SLICES):
             cells = " ".join(f"{trims[level][j]:+d} {(thresholds[level][j] - ideal[j]) / 0.010:+.4f}" for level in LEVELS)
             table.write(f"{j + 1} {cells}\n")
+    slices.faults.check()
     stack = np.array([thresholds[level] for level in LEVELS])
     spread = (stack.max(axis=0) - stack.min(axis=0)) / 0.010
     differing = sum(int(len({trims[level][j] for level in LEVELS}) > 1) for j in range(bank.SLICES))
     print(f"held_input_spread_lsb = {np.max(spread):.4f}")
     print(f"held_input_trims_differing = {differing}")
-    print(f"late_conversions = {slices.late}")
-    print(f"decisions_off_rail = {slices.off_rail}")
 
 
 if __name__ == "__main__":

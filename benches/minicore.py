@@ -36,15 +36,18 @@ def drivers(rangebit="rangec", zero="zeroc", short="shortc", core_lines=True):
     wiring; without it the phase and input gate lines carry only their devices."""
     lines = ["* ---------------------------------------------------------------- drivers",
              "* clock and mode inputs meet an inverter pair, as in the core"]
-    for name, pin, wn, wp in (("CK", "clkc", 1.0, 2.0), ("RG", rangebit, 0.5, 1.0), ("ZR", zero, 0.5, 1.0), ("SH", short, 0.5, 1.0)):
+    for name, pin, wn, wp in (("CK", "clkc", 2.0, 4.0), ("RG", rangebit, 0.5, 1.0), ("ZR", zero, 0.5, 1.0), ("SH", short, 0.5, 1.0)):
         lines += [f"XI{name}1N {name.lower()}b {pin} 0 0 sg13_lv_nmos w={wn}u l=0.13u",
                   f"XI{name}1P {name.lower()}b {pin} vddc vddc sg13_lv_pmos w={wp}u l=0.13u",
                   f"XI{name}2N {name.lower()}i {name.lower()}b 0 0 sg13_lv_nmos w={4 * wn if name == 'CK' else wn}u l=0.13u",
                   f"XI{name}2P {name.lower()}i {name.lower()}b vddc vddc sg13_lv_pmos w={4 * wp if name == 'CK' else wp}u l=0.13u"]
-    lines += ["XCLK cki rgi zri shi s0 vb trkg trki trkc trks ref bst lat out rangel zerol vddc 0 eucwin_clkgen",
+    lines += ["XCLK cki rgi zri shi s0 gsw grs frzg vb psok trkg trki trkc trks grst frz ps ref bst lat out",
+              "+ rangel zerol vddc 0 eucwin_clkgen",
               "XBIAS vrefc zerol vb vz vddc 0 eucwin_bias",
-              "XREF vrefc vz rangel zerol cm cm cm cm 0 0 0 0 r0 r1 rc rf vddc 0 eucwin_refnet",
+              "XREF vrefc vz rangel zerol ps psok cm cm cm cm 0 0 0 0 r0 r1 rc rf vddc 0 eucwin_refnet",
+              "XFRZ frz vb frzg vddc 0 eucwin_frzdrv",
               "XBVB trkg vb gsw vddc 0 eucwin_boot",
+              "XBVG grst vb grs vddc 0 eucwin_boot",
               "XBIP trki cm gip vddc 0 eucwin_boot",
               "XBIN trki cm gin vddc 0 eucwin_boot",
               "XBBP trki cm gbp vddc 0 eucwin_boot",
@@ -58,10 +61,9 @@ def drivers(rangebit="rangec", zero="zeroc", short="shortc", core_lines=True):
     lines += [f"XB{rail} ref {rail.lower()} {gate.lower()} vddc 0 eucwin_boot" for rail, gate in make_core.RAIL_GATES.items()]
     if core_lines:
         lines += ["* phase and input gate lines, as long as the core's",
-                  *(f"XW{net} {net} 0 cparasitic c={cap}" for net, cap in
-                    (("trkg", "20f"), ("bst", "20f"), ("lat", "40f"), ("trki", "10f"), ("ref", "10f"))),
+                  *(f"XW{net.lower()} {net.lower()} 0 cparasitic c={cap}" for net, cap in make_core.PHASE_LINES),
                   *(f"XW{gate} {gate} 0 cparasitic c={GATE_LINE_FF}f"
-                    for gate in ("gsw", "gip", "gin", "gbp", "gbn", "gbpp", "gbpn", "gbnn", "gbnp",
+                    for gate in ("gsw", "grs", "frzg", "gip", "gin", "gbp", "gbn", "gbpp", "gbpn", "gbnn", "gbnp",
                                  *(g.lower() for g in make_core.RAIL_GATES.values())))]
     lines += ["* out is left with the load of the output register",
               "COUT out 0 20f"]
@@ -72,6 +74,14 @@ def drivers(rangebit="rangec", zero="zeroc", short="shortc", core_lines=True):
                   ".option itl2=200"]
     lines += [""]
     return lines
+
+
+# Newton iteration with gmin and source stepping comes first. Where it fails
+# (slice_gain at ff_hot, once the split comparison node was in), the
+# operating point is the end of a transient of 5 us in which every source
+# ramps up over the first 1 us, as the chip powers up; a 20 ns ramp left V_B
+# 0.13 V short.
+POWER_UP = "optran 1 1 1 10n 5u 1u"
 
 
 def slices(comparators, trims, buses=True):
@@ -93,7 +103,7 @@ def slices(comparators, trims, buses=True):
             lines += [f"XT{j}_hN hb{j} {trims[j]}h 0 0 sg13_lv_nmos w=0.5u l=0.13u",
                       f"XT{j}_hP hb{j} {trims[j]}h vddc vddc sg13_lv_pmos w=1.0u l=0.13u"]
         if not buses:
-            lines += [f"XS{j} ip{j} in{j} ip{j} in{j} gip gin gbp gbn vb gsw trkg bst lat",
+            lines += [f"XS{j} ip{j} in{j} ip{j} in{j} gip gin gbp gbn vb gsw grs frzg trkg grst bst lat",
                       f"+ {plates_p}",
                       f"+ {plates_n}",
                       f"+ {' '.join(f'tb{j}_{bit}' for bit in range(5))} hb{j} cmp{j} vddc 0 eucwin_slice",
@@ -105,7 +115,7 @@ def slices(comparators, trims, buses=True):
                   f"XBUS{j}NP busn{j} gbnp ip{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",
                   f"XWBP{j} busp{j} 0 cparasitic c=4f",
                   f"XWBN{j} busn{j} 0 cparasitic c=4f"]
-        lines += [f"XS{j} ip{j} in{j} busp{j} busn{j} gip gin gbp gbn vb gsw trkg bst lat",
+        lines += [f"XS{j} ip{j} in{j} busp{j} busn{j} gip gin gbp gbn vb gsw grs frzg trkg grst bst lat",
                   f"+ {plates_p}",
                   f"+ {plates_n}",
                   f"+ {' '.join(f'tb{j}_{bit}' for bit in range(5))} hb{j} cmp{j} vddc 0 eucwin_slice",

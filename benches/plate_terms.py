@@ -189,6 +189,7 @@ def main():
     (folder / "plate_terms.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
     session = Session(folder / "plate_terms.log")
     session.load(folder / "plate_terms.sp")
+    session.command(minicore.POWER_UP)
     slices = bank.Bank(session, vdd)
     slices.cycle()
     table = make_core.wiring()

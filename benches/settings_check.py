@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 import bank  # noqa: E402
+import minicore  # noqa: E402
 from eucwin import measure  # noqa: E402
-from eucwin.search import find_thresholds  # noqa: E402
 from eucwin.session import Session, SimulationError  # noqa: E402
 
 SPAN = 0.05
@@ -33,20 +33,18 @@ def main():
     (folder / "bank.sp").write_text(bank.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
     session = Session(folder / "bank.log")
     session.load(folder / "bank.sp")
+    session.command(minicore.POWER_UP)
     slices = bank.Bank(session, vdd)
     slices.cycle()
 
     ideal = measure.ideal_thresholds("fine")
-    found = find_thresholds(slices.decisions, ideal - SPAN, ideal + SPAN, TOLERANCE)
-    if not np.all(found.bracketed):
-        raise measure.MeasureError(f"{int(np.count_nonzero(~found.bracketed))} thresholds not bracketed")
+    found = slices.search("thresholds at trim zero", ideal - SPAN, ideal + SPAN, TOLERANCE)
+    slices.faults.check()
     with open(folder / "thresholds.txt", "w") as table:
         table.write("comparator threshold_v\n")
         for k, value in enumerate(found.values, start=1):
             table.write(f"{k} {value:+.7f}\n")
     print(f"offset_sigma_mv = {np.std(found.values - ideal, ddof=1) * 1e3:.4f}")
-    print(f"late_conversions = {slices.late}")
-    print(f"decisions_off_rail = {slices.off_rail}")
 
 
 if __name__ == "__main__":

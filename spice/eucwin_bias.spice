@@ -4,13 +4,14 @@
 .subckt eucwin_bias VREF ZERO VB VZ VDD VSS
 
 * ---------------------------------------------------------------- replica pair
-* Both replicas have their gates on SENSE. XREF sits on VREF and is K = 4.04
-* times wider, so equal currents hold V_B - V_T at 0.58 V (ss_cold) to 0.69 V
-* (ff_hot) in bias_op (square law: sqrt(K) (VREF + dV_T,body) / (sqrt(K) - 1)).
-* L = 2 um keeps the current near 20 uA; its threshold sits about 25 mV below
-* the varactor's at every corner, which K absorbs.
-XREP      D     SENSE VSS   VSS  sg13_lv_nmos w=0.5u  l=2u    ng=1
-XREF      E     SENSE VREF  VSS  sg13_lv_nmos w=2.02u l=2u    ng=1
+* Both replicas have their gates on SENSE. XREF sits on VREF and is K = 4
+* times wider, so equal currents hold V_B 0.58 V above the varactor's
+* threshold at ss_cold and 0.72 V at ff_hot (bias_op). L = 0.5 um is the
+* varactor's length, so the replica follows its threshold. A narrow replica
+* sits above the varactor's threshold at ss_cold and below it at ff_hot (at
+* 0.15 um by 27 and 65 mV), which narrows the overdrive's spread.
+XREP      D     SENSE VSS   VSS  sg13_lv_nmos w=0.2u  l=0.5u  ng=1
+XREF      E     SENSE VREF  VSS  sg13_lv_nmos w=0.8u  l=0.5u  ng=1
 
 * bias_loop opens the loop across these 5.2 kohm for its loop gain
 XSENSE    VB    SENSE VSS        rppd         w=0.5u  l=10u
@@ -21,8 +22,8 @@ XMO       E     D     VDD   VDD  sg13_lv_pmos w=20u   l=1u    ng=4
 
 * ---------------------------------------------------------------- gain stage
 * XLOAD copies 0.45 of the replica current into F at every load, so E stays
-* where XCS conducts that current. L = 3.5 um puts E at 0.75 V at ff_hot
-* (XREF saturated) and 0.89 V at ss_cold (XMO saturated).
+* where XCS conducts that current. L = 3.5 um puts E at 1.0 V at ff_hot
+* and 0.92 V at ss_cold (bias_loop).
 XCS       F     E     VSS   VSS  sg13_lv_nmos w=0.45u l=3.5u  ng=1
 XLOAD     F     D     VDD   VDD  sg13_lv_pmos w=9u    l=1u    ng=2
 
@@ -35,8 +36,8 @@ XCOMPR    F     COMP  VSS        rppd         w=0.5u  l=90u
 XCOMPC    VSS   COMP  VSS   VSS  sg13_lv_nmos w=20u   l=6u    ng=4 m=5
 
 * ---------------------------------------------------------------- output stage
-* 40 um at L = 0.13 um holds VB within 10 mV up to 0.54 mA at ss_cold, with
-* 0.12 V across it (bias_loop, load_capacity_ua).
+* V_B sits 75 mV under VDD at ss_cold. 40 um at L = 0.13 um still holds it
+* within 10 mV up to 0.33 mA there (bias_loop, load_capacity_ua).
 XPASS     VB    F     VDD   VDD  sg13_lv_pmos w=40u   l=0.13u ng=8
 
 * 13 uA at tt, which keeps the idle crossover above the zero

@@ -1,38 +1,72 @@
 * ==============================================================================
-* eucwin_mpa.spice  MOS-varactor parametric amplifier of one slice
+* eucwin_mpa.spice  Varactor stage of one slice, split comparison node
 * ==============================================================================
-* varmode selects the varactor model: 1 non-quasi-static (default), 0 quasi-static.
-.subckt eucwin_mpa GP GN VB GSW TRKG BST VDD VSS varmode=1
+.subckt eucwin_mpa TP TN GP GN VB GSW GRS FRZG TRKG GRST BST VDD VSS
 
 * ---------------------------------------------------------------- varactors
-* L = 1 um empties in about 0.15 ns in the NQS model. W = 3.5 um (C_V,inv near
-* C_S/4) is the widest that still empties at ff_hot, where the lift is largest
-* against the line; at 4 um the channel keeps charge there and the gain decays
-* from 2.35 to 1.84 within 1 ns of the boost.
-XVP       BSTL GP   BSTL VSS sg13_lv_nmos w=3.5u  l=1u    ng=2 rfmode={varmode}
-XVN       BSTL GN   BSTL VSS sg13_lv_nmos w=3.5u  l=1u    ng=2 rfmode={varmode}
+* L = 0.5 um keeps the standard card's quasi-static model valid: the channel
+* transit time is 32 ps at ss_cold, a sixth of the boost line's 0.19 ns rise.
+* W = 10 um gained 1% of gain and nearly tripled the freeze pair's lag.
+XVP       BSTL GP   BSTL VSS sg13_lv_nmos w=7u    l=0.5u  ng=4
+XVN       BSTL GN   BSTL VSS sg13_lv_nmos w=7u    l=0.5u  ng=4
 
-* ---------------------------------------------------------------- G switches
-* G is the shared inner diffusion. At 1 um the reset time constant is about
+* ---------------------------------------------------------------- C_O
+* C_O bounds G's lift. Without it the ss_cold gain rises to 2.19, but at
+* ff_hot G passes 1.6 V, the channel no longer empties and the gain falls to
+* 1.39. 2 x 1.2 um gives 1.97 / 1.94 / 1.93 at tt / ss_cold / ff_hot
+* (mpa_gain with the freeze line at V_B + 0.67 V).
+XCOP      GP   VSS  cap_cmim w=2u  l=1.2u
+XCON      GN   VSS  cap_cmim w=2u  l=1.2u
+
+* ---------------------------------------------------------------- T sampling switches
+* T is the shared inner diffusion. The reset time constant of T is about
 * 0.35 ns at ss_cold, five of them in the 1.8 ns track.
-XGP       GP   GSW  VB   VSS sg13_lv_nmos w=1u    l=0.13u ng=2
-XGN       GN   GSW  VB   VSS sg13_lv_nmos w=1u    l=0.13u ng=2
+XTP       TP   GSW  VB   VSS sg13_lv_nmos w=1u    l=0.13u ng=2
+XTN       TN   GSW  VB   VSS sg13_lv_nmos w=1u    l=0.13u ng=2
 
 * half-size dummies
-XDP       GP   TRKB GP   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XDN       GN   TRKB GN   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XTDP      TP   TRKB TP   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XTDN      TN   TRKB TN   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 XTIN      TRKB TRKG VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XTIP      TRKB TRKG VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1
 
+* ---------------------------------------------------------------- G reset switches
+* G alone is about 50 fF. 0.8 um leaves under 0.1 mV at the input after the
+* 1 ns reset at ss_cold; every 0.1 um more adds to G's fixed capacitance.
+XRP       GP   GRS  VB   VSS sg13_lv_nmos w=0.8u  l=0.13u ng=1
+XRN       GN   GRS  VB   VSS sg13_lv_nmos w=0.8u  l=0.13u ng=1
+
+* half-size dummies
+XRDP      GP   GRB  GP   VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1
+XRDN      GN   GRB  GN   VSS sg13_lv_nmos w=0.4u  l=0.13u ng=1
+
+XRIN      GRB  GRST VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XRIP      GRB  GRST VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1
+
+* ---------------------------------------------------------------- freeze pairs
+* M is clamped to VB while FRZG is low, so T's swing after the freeze does
+* not reach G through the open pair. FRZG sits about 0.67 V above V_B, so the
+* pair conducts T's level after REF (0.69 V at ss_cold) with 0.4 V of
+* overdrive. 1.5 um brings G within 0.05 mV of T at the freeze at ss_cold,
+* and its charge lowers G by about 15 mV, which the varactor's overdrive
+* must cover (3 um: 0.01 mV, 30 mV).
+XFTP      TP   FRZG MP   VSS sg13_lv_nmos w=1.5u  l=0.13u ng=1
+XFGP      GP   FRZG MP   VSS sg13_lv_nmos w=1.5u  l=0.13u ng=1
+XFCP      MP   FRZG VB   VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XFTN      TN   FRZG MN   VSS sg13_lv_nmos w=1.5u  l=0.13u ng=1
+XFGN      GN   FRZG MN   VSS sg13_lv_nmos w=1.5u  l=0.13u ng=1
+XFCN      MN   FRZG VB   VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1
+
 * ---------------------------------------------------------------- boost driver
-* The line delay counts against the 0.3 ns from BST to LAT, so both stages are
-* sized for about 30 ps each at ss_cold.
 XB1N      BSTB BST  VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1
 XB1P      BSTB BST  VDD  VDD sg13_lv_pmos w=2u    l=0.13u ng=2
-XB2N      BSTL BSTB VSS  VSS sg13_lv_nmos w=2u    l=0.13u ng=2
-XB2P      BSTL BSTB VDD  VDD sg13_lv_pmos w=6u    l=0.13u ng=4
 
-XWBST     BSTL VSS cparasitic c=2f
+* The output PMOS is kept small so that the line rises in 0.19 ns at ss_cold,
+* five transit times, and still passes 0.8 VDD 0.25 ns after BST.
+XB2N      BSTL BSTB VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1
+XB2P      BSTL BSTB VDD  VDD sg13_lv_pmos w=1.5u  l=0.13u ng=2
+
+XWBST     BSTL VSS  cparasitic c=2f
 
 .ends eucwin_mpa

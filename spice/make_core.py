@@ -10,6 +10,9 @@ GROUPS = ("16", "8", "4", "2", "1A", "1B")
 SIZES = (16, 8, 4, 2, 1, 1)
 RAILS = ("R0", "R1", "RC", "RF")
 RAIL_GATES = {"R0": "S0", "R1": "S1", "RC": "SC", "RF": "SF"}
+# logic phases that run across fifteen slices, with their wiring
+PHASE_LINES = (("TRKG", "20f"), ("GRST", "20f"), ("BST", "20f"), ("LAT", "40f"), ("TRKI", "10f"),
+               ("REF", "10f"), ("FRZ", "5f"), ("PS", "5f"))
 
 
 # ---------------------------------------------------------------- threshold wiring
@@ -70,7 +73,7 @@ def netlist():
     out += ["* ---------------------------------------------------------------- digital inputs",
             "* Every digital input meets one inverter here, so the pins load only gates.",
             "* clock"]
-    out += inverter("ICK1", "CLK", "CLKB", 1.0, 2.0) + inverter("ICK2", "CLKB", "CLKI", 4.0, 8.0)
+    out += inverter("ICK1", "CLK", "CLKB", 2.0, 4.0) + inverter("ICK2", "CLKB", "CLKI", 8.0, 16.0)
     out += ["* modes"]
     for pin in ("RANGE", "ZERO", "SHORT"):
         out += inverter(f"I{pin}1", pin, f"{pin}B") + inverter(f"I{pin}2", f"{pin}B", f"{pin}I")
@@ -82,25 +85,29 @@ def netlist():
     out += ["XWHALF HALFB VSS cparasitic c=30f", ""]
 
     out += ["* ---------------------------------------------------------------- timing and bias",
-            "XCLK CLKI RANGEI ZEROI SHORTI S0 VB TRKG TRKI TRKC TRKS REF BST LAT OUT RANGEL ZEROL VDD VSS eucwin_clkgen",
+            "XCLK CLKI RANGEI ZEROI SHORTI S0 GSW GRS FRZG VB PSOK TRKG TRKI TRKC TRKS GRST FRZ PS REF BST LAT OUT",
+            "+ RANGEL ZEROL VDD VSS eucwin_clkgen",
             "XBIAS VREF ZEROL VB VZ VDD VSS eucwin_bias",
-            "XREF VREF VZ RANGEL ZEROL INP INN BUSP BUSN GBPP GBPN GBNN GBNP R0 R1 RC RF VDD VSS eucwin_refnet",
+            "XREF VREF VZ RANGEL ZEROL PS PSOK INP INN BUSP BUSN GBPP GBPN GBNN GBNP R0 R1 RC RF VDD VSS eucwin_refnet",
+            "* freeze switches' gate line",
+            "XFRZ FRZ VB FRZG VDD VSS eucwin_frzdrv",
             "",
             "* phase wiring across fifteen slices",
-            *(f"XW{net} {net} VSS cparasitic c={cap}" for net, cap in
-              (("TRKG", "20f"), ("BST", "20f"), ("LAT", "40f"), ("TRKI", "10f"), ("REF", "10f"))),
+            *(f"XW{net} {net} VSS cparasitic c={cap}" for net, cap in PHASE_LINES),
             ""]
 
     out += ["* ---------------------------------------------------------------- bootstrapped gates",
             "* one driver for each source node"]
-    boots = (("BVB", "TRKG", "VB", "GSW"), ("BIP", "TRKI", "INP", "GIP"), ("BIN", "TRKI", "INN", "GIN"),
+    boots = (("BVB", "TRKG", "VB", "GSW"), ("BVG", "GRST", "VB", "GRS"),
+             ("BIP", "TRKI", "INP", "GIP"), ("BIN", "TRKI", "INN", "GIN"),
              ("BBP", "TRKI", "BUSP", "GBP"), ("BBN", "TRKI", "BUSN", "GBN"),
              ("BPP", "TRKC", "INP", "GBPP"), ("BPN", "TRKS", "INN", "GBPN"),
              ("BNN", "TRKC", "INN", "GBNN"), ("BNP", "TRKS", "INP", "GBNP"),
              *((f"B{rail}", "REF", rail, RAIL_GATES[rail]) for rail in RAILS))
     out += [f"X{name} {enable} {source} {gate} VDD VSS eucwin_boot" for name, enable, source, gate in boots]
     out += ["* gate lines across fifteen slices",
-            *(f"XW{gate} {gate} VSS cparasitic c=25f" for *_, gate in boots), ""]
+            *(f"XW{gate} {gate} VSS cparasitic c=25f" for *_, gate in boots),
+            "XWFRZG FRZG VSS cparasitic c=25f", ""]
 
     out += ["* ---------------------------------------------------------------- slices",
             "* Threshold k - 8 LSB. Each group's plates go to the rail chosen below, through",
@@ -111,7 +118,7 @@ def netlist():
         plates_n = " ".join(rails_n) + " " + " ".join(RAIL_GATES[rail] for rail in rails_n)
         trim = " ".join(f"TB{k}_{bit}" for bit in range(5))
         out += [f"* comparator {k}: fine {fine_p}/{fine_n}, coarse {coarse_p}/{coarse_n} units on VREF",
-                f"XS{k} INP INN BUSP BUSN GIP GIN GBP GBN VB GSW TRKG BST LAT",
+                f"XS{k} INP INN BUSP BUSN GIP GIN GBP GBN VB GSW GRS FRZG TRKG GRST BST LAT",
                 f"+ {plates_p}",
                 f"+ {plates_n}",
                 f"+ {trim} HALFB CMP{k - 1} VDD VSS eucwin_slice"]

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "spice"))
 import make_core  # noqa: E402
 
-SLICE_PORTS = ("INP INN BUSP BUSN GIP GIN GBP GBN VB GSW TRKG BST LAT "
+SLICE_PORTS = ("INP INN BUSP BUSN GIP GIN GBP GBN VB GSW GRS FRZG TRKG GRST BST LAT "
                "PL16 PL8 PL4 PL2 PL1A PL1B PS16 PS8 PS4 PS2 PS1A PS1B "
                "NL16 NL8 NL4 NL2 NL1A NL1B NS16 NS8 NS4 NS2 NS1A NS1B "
                "T0B T1B T2B T3B T4B HALFB CMP VDD VSS").split()

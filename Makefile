@@ -12,7 +12,8 @@ CAL_RTL := rtl/eucwin_cal_cosim.sv rtl/eucwin_cal.sv
 
 CORNER  ?= tt
 RANGE   ?= 0
-SEED    ?= 1
+SEED    ?= 0
+SAMPLES ?= 2
 CONFIG  := signoff/eucwin.toml
 
 .PHONY: all cosim generated test try sim cal settings signoff clean
@@ -56,22 +57,23 @@ generated:
 # need only their own OUT.
 OUT     ?= build/runs
 
-# The clock generator and the slice gain bench at the typical corner: a short
+# The clock generator and the varactor stage at the typical corner: a short
 # look at the ADC converting
 try: cosim
-	signoff sim $(CONFIG) clkgen_phases slice_gain --corner tt -j 2 --out $(OUT)/try
+	signoff sim $(CONFIG) clkgen_phases mpa_gain --corner tt -j 2 --out $(OUT)/try
 
 # The whole ADC at one corner: calibration, then the specification's ramp of
-# 0.125 LSB a sample across the window (adc_ramp)
+# 0.125 LSB a sample across the window (adc_ramp_full)
 sim: cosim
 	$(PYTHON) benches/watch.py $(OUT)/sim \
-	    signoff sim $(CONFIG) adc_ramp --corner $(CORNER) --at window=$(RANGE) --out $(OUT)/sim
+	    signoff sim $(CONFIG) adc_ramp_full --corner $(CORNER) --at window=$(RANGE) --out $(OUT)/sim
 
-# Fifteen slices under the mismatch of draw SEED: trims, thresholds before and
-# after. signoff exits 1 when a row is unmet, and the table is printed anyway.
+# Fifteen slices under SAMPLES mismatch draws of SEED (SEED = 0 gives the
+# draws of CI): trims, thresholds before and after. signoff exits 1 when a
+# row is unmet, and the table is printed anyway.
 cal: cosim
 	-$(PYTHON) benches/watch.py $(OUT)/cal \
-	    signoff sim $(CONFIG) bank --corner $(CORNER) --samples 2 --seed $(SEED) --out $(OUT)/cal
+	    signoff sim $(CONFIG) bank --corner $(CORNER) --samples $(SAMPLES) --seed $(SEED) --out $(OUT)/cal
 	cat $(OUT)/cal/spec/bank/*/bank_table.txt
 
 # The bank's thresholds with the trims held, under the simulator options in use

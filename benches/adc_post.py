@@ -18,9 +18,9 @@ from eucwin.sampling import fit_delay  # noqa: E402
 # register takes its code at the next rising clock edge.
 READ_BEFORE_NEXT = 50e-12
 READ_CODE = 5.0e-9
-# The specification's ramp (adc_ramp); any other ramp, such as a shorter
-# one run by hand, is a screen whose figures carry the prefix screen_, so
-# that no row reads them as the specification's.
+# The specification's ramp (adc_ramp_full); any other ramp is a screen
+# (adc_ramp in CI), whose figures carry the prefix screen_ so that no row
+# reads them as the specification's.
 SPEC_RAMP = (128, 0.125)
 WINDOWS = {0: "fine", 1: "coarse"}
 # The arrays follow the pins through their switches with a lag, so the codes

@@ -60,8 +60,20 @@ end
 resume
 rusage all
 
+* A transient that stopped, or a calibration that never ended, leaves no
+* figure: the deck stops with exit code 1.
+let t_reached = time[length(time)-1]
+if t_reached < 0.999*t_end
+  echo "adc_ramp failed: the transient stopped at $&t_reached s"
+  quit 1
+end
 let half = supply/2
+let t_done = 0
 meas tran t_done when v(done)=$&half rise=1
+if t_done <= t_reset
+  echo "adc_ramp failed: DONE did not rise after the reset release"
+  quit 1
+end
 let cal_cycles = floor((t_done-t_reset)/t_cycle+0.5)
 meas tran i_vdd avg i(VSUP) from=$&t_first to=$&t_last
 meas tran i_vref avg i(VREFS) from=$&t_first to=$&t_last

@@ -73,12 +73,16 @@ class Bank:
         self.cycles = 0
 
     def cycle(self):
-        """Run to the next rising edge, on until TRKG falls (the sample is taken),
-        then on until GRST rises (G's loop has ended) and the decisions are held.
-        A conversion that does not start or end in time counts as late."""
+        """Run to the next rising edge, on until TRKG and GRST have fallen (the
+        sample is taken and G has left V_B), then on until GRST rises (G's loop
+        has ended) and the decisions are held. A conversion that does not start
+        or end in time counts as late."""
         edge = self.next_edge
         self.session.advance(edge)
         started = self.session.advance_until("v(trkg)", self.vdd / 2, edge + SAMPLE_LIMIT, falling=True)
+        if started < edge + SAMPLE_LIMIT - 1e-12 and self.session.last("v(grst)") > self.vdd / 2:
+            # GRST falls with TRKG but may trail it by a few gates
+            started = self.session.advance_until("v(grst)", self.vdd / 2, edge + SAMPLE_LIMIT, falling=True)
         if started >= edge + SAMPLE_LIMIT - 1e-12:
             self.faults.late(self.case, edge)
         else:

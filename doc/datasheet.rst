@@ -58,29 +58,35 @@ loads only gates.
 3.1 Conversion
 --------------
 
-Each conversion starts on the rising CLK edge and is self-timed: every phase
-of eucwin_clkgen starts when the event before it is seen done, and the track
-phase starts when a replica comparator has decided, plus a margin for the
-slowest decision. The next rising edge starts the next conversion in every
-case, so a conversion that has not ended by then costs that sample. The
-phases are given in the next table; their times at each corner are in
-section 5.
+Each side of a comparator has two nodes: T, the top plate of its array, and
+G, the varactor gate and latch input. A freeze pair joins them from the join
+to the freeze, so the array tracks the next sample while G boosts and the
+latch decides. Each conversion starts on the rising CLK edge and is
+self-timed: every phase of eucwin_clkgen starts when the event before it is
+seen done. The next rising edge starts the next conversion in every case, so
+a conversion that has not ended by then costs that sample. The phases are
+given in the next table.
 
 ========= ============================================================
 Phase     Action and start
 ========= ============================================================
-TRKG      falls on the rising edge: G_P and G_N leave V_B at a
-          signal-independent instant
+TRKG      falls on the rising edge: T leaves V_B at a signal-independent
+          instant; GRST falls with it and G leaves V_B
 TRKI      falls two gates later: the plates keep the input
-REF       the six plate groups of each array go to their rails, once
-          TRKI and TRKG are both low
-BST       the varactor source and drain step from VSS to VDD, once REF
-          has ended and the R0 group-switch gate is below threshold
+FRZ, REF  rise once the T and G switch lines are seen low: G joins T,
+          and the plate groups go to their rails
+FRZ falls when the REF timer runs out: the freeze, which sets the threshold
+PS        rises with the freeze: every rail leaves its source and the four
+          rails are shorted, with the group switches still closed
+REF falls once eucwin_refnet reports the rails shorted (PSOK)
+track     TRKG and TRKI rise once the R0 group-switch gate is low: the
+          plates track the input from one level and T tracks V_B
+BST       rises once FRZG is seen low: the varactor source and drain step
+          from VSS to VDD
 LAT       the latch decides once a replica boost line is high; its SR
           latch holds the decision until the next one
-track     latch reset, varactors back in inversion, G tracks V_B and the
-          plates track the input, from the replica's decision plus the
-          margin until the next rising edge
+GRST      rises on a replica comparator's decision plus a margin: BST and
+          LAT fall and G is reset to V_B until the next edge
 ========= ============================================================
 
 3.2 Thresholds
@@ -125,31 +131,36 @@ The blocks and their device counts are given below.
 ============== ==== =========================================================
 Block          PSP  Function
 ============== ==== =========================================================
-eucwin_clkgen  137  self-timed TRKG, TRKI, TRKC, TRKS, REF, BST, LAT and OUT
-                    from CLK, with a replica boost driver and a replica
-                    comparator; RANGE, ZERO and SHORT retimed on the falling
-                    CLK edge
+eucwin_clkgen  184  self-timed TRKG, GRST, TRKI, TRKC, TRKS, FRZ, REF, PS,
+                    BST, LAT and OUT from CLK, with detectors on the boosted
+                    lines, a replica boost driver and a replica comparator;
+                    RANGE, ZERO and SHORT retimed on the falling CLK edge,
+                    each master with a keeper
 eucwin_boot    13   constant-Vgs gate drive for the switches of one source
-                    node (13 in the core)
+                    node (14 in the core)
+eucwin_frzdrv  13   the freeze pairs' gate line, boosted about 0.7 V above
+                    V_B from a 29 x 29 um cap_cmim precharged to V_B
 eucwin_bias    13   V_B from a replica loop with a compensated pass device,
                     360 pF of MOS decoupling; VZ divider switched by ZERO
-eucwin_refnet  26   rails R0, R1, RC, RF and the four input-bus switches
+eucwin_refnet  55   rails R0, R1, RC, RF with the plate short, and the four
+                    input-bus switches
 eucwin_sampler 12   one side of a slice: 32 cap_cmim units of 2 x 2 um in
                     groups of 16, 8, 4, 2, 1, 1, input and group switches
-eucwin_mpa     12   two NMOS varactors (W = 3.5 um, L = 1 um, NQS model), G
-                    switches with dummies, boost driver
+eucwin_mpa     24   two NMOS varactors (W = 7 um, L = 0.5 um, standard card),
+                    C_O, T and G reset switches with dummies, the freeze
+                    pairs with their clamps, boost driver
 eucwin_latch   41   StrongARM latch with clamps, 5-bit and half-unit trim,
                     SR latch and buffer
-eucwin_slice   77   two samplers, one varactor stage and one latch
+eucwin_slice   89   two samplers, one varactor stage and one latch
 eucwin_encoder 178  bubble correction and ROM encoder
 eucwin_outreg  68   four flip-flops
-eucwin_core    1914 all of the above, with fifteen slices and 84 input
-                    inverters; 963 cap_cmim units
+eucwin_core    2196 all of the above, with fifteen slices and 84 input
+                    inverters
 ============== ==== =========================================================
 
-The core is 9% over the plan's budget of 1,750 devices, mostly in the clock
-generator (137 against 70), whose replicas and completion logic the
-self-timed phases need, and the encoder (178 against 150).
+The core is 25% over the plan's budget of 1,750 devices: the split
+comparison node adds 12 devices to each slice, and the clock generator has
+184 against 70 and the encoder 178 against 150.
 
 5. Characteristics
 ==================
@@ -235,47 +246,45 @@ track gives a code error of 13 LSB.
 =============
 
 Every bench runs in ngspice 45 with the kit's PSP models through OSDI, one
-thread a run, with ``method=gear reltol=2e-4 trtol=10 xtrtol=10 rshunt=1e9
-klu``. ``rshunt`` gives the nodes that only capacitors and off devices reach
-(G, the floating plates, the bootstrap capacitors) a DC path of 1 Gohm,
-without which the operating point fails at ss_cold (with KLU, 10 Gohm is not
-enough). It moves a G node by less than 15 uV in a conversion, on both sides
-alike. Gear integration passes the boost edges on which the trapezoidal
-method stopped with 'timestep too small'. The varactors use the NQS model
-(rfmode = 1). Schematics carry the kit's junction areas, which the device
-subcircuits compute when as, ad, ps and pd are left at zero, and estimated
-wire loads as cparasitic elements.
+thread a run, with ``method=gear reltol=1e-3 trtol=10 xtrtol=10 rshunt=1e9
+klu``. The varactors are on the kit's standard card, which is quasi-static,
+and that allows a reltol of 1e-3 where the former non-quasi-static card
+needed 2e-4. ``rshunt`` gives the nodes that only capacitors and off devices
+reach (T and G, the floating plates, the bootstrap capacitors) a DC path of
+1 Gohm, without which the operating point fails at ss_cold. Gear
+integration passes the boost edges on which the trapezoidal method stopped
+with 'timestep too small'. Schematics carry the kit's junction areas, which
+the device subcircuits compute when as, ad, ps and pd are left at zero, and
+estimated wire loads as cparasitic elements.
 
-The cost of a whole-core run is given below, from the tt ramp of the CI run
-of d66a2e0 (eight runs sharing eight cores), against the first landing's figures (its CI
-sine run, and a 26 ns run with DC inputs for the rejected points and
-iterations).
+The slice benches take their operating point from Newton iteration with gmin
+and source stepping, and where that fails from a power-up transient of 5 us
+in which every source ramps up over the first microsecond. The whole-core
+decks use Newton iteration alone, because with the controller's event-driven
+model in the deck ngspice repeats the power-up transient at every step of
+its operating-point loop.
+
+The cost of a whole-core run is given below, from the calibration and 1 LSB
+screen of adc_ramp in a run of the whole sign-off outside CI (six ramps, nine
+bank runs and the slice benches on eight cores), against the second
+landing's figures (its CI run of d66a2e0).
 
 =================================== ============ ============ ==========
-Quantity                            This core    First core   Plan
+Quantity                            This core    Second core  Plan
 =================================== ============ ============ ==========
-PSP devices in eucwin_core          1,914        1,866        1,750
-CPU per cycle (s)                   31.9         32           12
-accepted time points per cycle      323          256          80
-rejected time points per cycle      129          95
-Newton iterations per cycle         1,661        1,270        360
+PSP devices in eucwin_core          2,196        1,914        1,750
+CPU per cycle at tt (s)             17.9         31.9         15
+CPU per cycle at ss_cold (s)        16.8         32.1         18
+accepted time points per cycle, tt  167          323
+rejected time points per cycle, tt  59           129
+Newton iterations per cycle, tt     944          1,661
+Newton iterations per cycle,        912
+ss_cold
 =================================== ============ ============ ==========
 
-PSP evaluation takes 70 % of the CPU, and the drivers (clock generator,
-bootstraps, boost lines and the clock input) set nearly every time point.
-The varactors' channels filling again at the fall of the boost line alone
-take 53 steps shorter than 1 ps a cycle. No simulator setting that was tried
-gained more than 3 % without stopping on 'timestep too small' or moving the
-thresholds (design note on the whole-core simulation time). The
-specification's ramp of 0.125 LSB a sample therefore takes 81 to 97 minutes a
-run (adc_ramp_full, ``make sim``). CI, which stops at two hours, runs the
-bank's nine runs first, so it cannot hold six such ramps after them: its
-adc_ramp runs the calibration and a screen of 16 samples of 1 LSB across the
-window (about 70 cycles), and the four ramp rows stand pending with the
-figures of the last full runs (CI run of d66a2e0, table above). The
-whole-core decks save only the vectors their measures read: a ramp that kept
-all of them used about 4 GB, and one was killed for memory in the CI run of
-d66a2e0 when six ran at once.
+The CPU per iteration moves with the machine's load (19 ms in this run), so
+the iterations are the figure to compare. At 944 iterations a cycle the specification's ramp of about 183
+cycles runs in CI as adc_ramp.
 
 7. Open items
 =============

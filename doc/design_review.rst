@@ -203,7 +203,7 @@ netlists, gave DR30 to DR34.
      - Find and remove the cause with a separating run.
      - plate_terms (plate terms in conversion and under ZERO); bank offsets
        under ZERO beside those in conversion; threshold rows.
-     - cause found; fix on branch railboot, open (ss_cold transients stop)
+     - cause found; removed by the split comparison node (DR36)
    * - DR20
      - high
      - V_B falls 67 mV at ss_cold under the per-cycle charge of fifteen slices.
@@ -312,7 +312,196 @@ netlists, gave DR30 to DR34.
        0.125 LSB ramps; 132 minutes with them in that of d66a2e0); cost open
        with DR21
 
-5. Status
+5. Findings on the second landing and the third revision
+========================================================
+
+The second landing was read and run outside CI, which gave DR35 to DR44;
+a reading of the plan's revision for the split comparison node gave DR45
+to DR49, and an audit of the benches and tests gave DR50 to DR56. The
+statuses below follow the runs named in the design note on the split
+comparison node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 20 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - DR35
+     - high
+     - At ss_cold REF, the float, the boost, the decision and G's reset run
+       in series on G: the conversion takes 3.57 ns and the track 0.44 ns.
+     - Split comparison node: a freeze pair between each array's top plate T
+       and G, and a G reset switch, so the array tracks while G boosts and
+       the latch decides.
+     - clkgen_phases (freeze_ns, track_ns, lat_to_grst_ns); slice_gain;
+       adc_ramp at ss_cold.
+     - split node in the core; track 1.85 ns at ss_cold (clkgen_phases), but
+       the freeze comes 1.47 ns after the CLK pin's edge in slice_gain
+       against 1.4 ns
+   * - DR36
+     - high
+     - Thresholds frozen as the plates float carry a rail-dependent plate
+       charge that calibration cannot see (0.83 to 1.49 LSB fine).
+     - Freeze at equal potentials: the freeze pair opens before any group
+       switch releases.
+     - bank without mismatch at three corners; bank rows.
+     - in the core; figures in the design note on the split comparison node
+   * - DR37
+     - high
+     - What the track leaves on the plates depends on the rail each group
+       came from, and ZERO cannot see it.
+     - Plate short: the rails leave their sources and are shorted with the
+       group switches still closed.
+     - clkgen_phases (rail_spread_at_release_mv); a settling bench.
+     - in the core: the rails are within 0.6 mV of each other as REF falls at
+       ss_cold; the settling bench is not built
+   * - DR38
+     - high
+     - A whole-core cycle costs 31 to 34 s of CPU; the specification's ramps
+       run outside CI.
+     - Quasi-static varactors, options chosen on the new circuit, the ramp in
+       CI.
+     - adc_ramp cost figures; make settings; CI wall time.
+     - open: the ramp stays outside CI (design note on the split comparison node)
+   * - DR39
+     - high
+     - slice_gain met its gain and trim rows on loads lighter than the
+       core's.
+     - slice_gain loads the slice as the core does.
+     - slice_gain at three corners.
+     - fixed in the bench; the rows' figures are in the design note on the split comparison node
+   * - DR40
+     - medium
+     - The RF-card varactors simulate on the standard card once drawn.
+     - Standard card in the schematic at a length where it is valid.
+     - mpa_gain; design note on the varactor card.
+     - fixed: 7/0.5 um, transit 32 ps against a boost rise of 170 to 190 ps
+       at ss_cold
+   * - DR41
+     - medium
+     - G reaches 1.84 V at full-scale coarse input; the bootstrap's turn-on
+       puts 1.52 to 1.65 V across one oxide.
+     - A clamp on G's overdrive for far inputs; a bootstrap turn-on within
+       1.5 V.
+     - An oxide bench.
+     - open: G reaches 1.8 V at full scale (mpa_gain); no oxide bench
+   * - DR42
+     - medium
+     - The bootstrap's release kicks its source node by 170 to 400 mV into
+       100 ohm.
+     - Disconnect the capacitor's bottom from the source before its top
+       moves.
+     - boot_drive (src_kick_release_mv).
+     - open: about half of the kick is the load's own channel charge (design
+       note on the bootstrap release)
+   * - DR43
+     - medium
+     - The mode masters float while CLK is low.
+     - A keeper on each master.
+     - clkgen_phases with the clock held low for 1 us at ff_hot.
+     - fixed: RANGE, ZERO and SHORT unchanged over 1 us
+   * - DR44
+     - medium
+     - Thresholds after calibration depend on the run's history.
+     - Find the memory with the settling bench and remove it.
+     - Two bank runs with calibrations of different length.
+     - open: not run
+   * - DR45
+     - high
+     - With G joined to T before the next edge, G's loop stays in series with
+       the cycle at ss_cold.
+     - G stays on V_B past the edge and joins T before REF; the budget names
+       G's whole loop.
+     - clkgen_phases at ss_cold and the crossings.
+     - in the core; GRST rises 0.18 ns before the next edge at ss_cold
+       (slice_gain timing run), a thin margin
+   * - DR46
+     - high
+     - A varactor short enough for the standard card has a higher threshold,
+       so the overdrive before the boost falls below 0.2 V.
+     - L = 0.5 um, boost rise of at least 0.15 ns, bias replica at the
+       varactor's length.
+     - bias_op; mpa_gain.
+     - 0.19 V at ss_cold in mpa_gain with the core's C_O, 6 mV short; open
+   * - DR47
+     - medium
+     - The cost budget was set on the netlist before the split.
+     - Budget on the split netlist: 15 s at tt, 18 s at ss_cold.
+     - adc_ramp cost figures.
+     - open: the design note on the split comparison node
+   * - DR48
+     - medium
+     - Without C_F, G's boosted capacitance falls and its lift at ff_hot
+       passes VDD + 0.4 V.
+     - C_O sized for the lift; ss_cold gain target 2.0.
+     - mpa_gain (g_max at ff_hot); slice_gain.
+     - C_O of 2 x 1.2 um: G at most 1.45 V at ff_hot for inputs short of full
+       scale; gain under 2.0 at ss_cold
+   * - DR49
+     - medium
+     - After the freeze T swings by up to the threshold while the latch
+       integrates.
+     - A freeze pair with its middle node clamped to V_B, G's route shielded
+       from T.
+     - bank offsets in conversion against those under ZERO.
+     - in the core: the pair's middle node is clamped; 0.1 fF of T-to-G
+       coupling is left in the schematic as the shielded route's estimate
+   * - DR50
+     - high
+     - Late conversions, mid-rail decisions and unbracketed searches are
+       counted but not acted on, and the bisection spans cap the figures.
+     - A bench with such a case prints no figure and names the comparator and
+       the case; spans cover the trim range.
+     - tests/test_search.py (SearchFaults); bank; slice_gain.
+     - fixed: bank, cal_inputs and settings_check raise, slice_gain stops
+       with exit code 1; spans cover +/-30 mV fine and +/-80 mV in slice_gain
+   * - DR51
+     - medium
+     - slice_gain reads a conversion that never started as valid.
+     - Count it late.
+     - slice_gain (late_start).
+     - fixed
+   * - DR52
+     - medium
+     - adc_post's tests pass with its figures replaced by zeros; no coarse,
+       sine or garbled case.
+     - Known-answer tests for every figure a row reads.
+     - tests/test_adc_post.py.
+     - open: not extended
+   * - DR53
+     - medium
+     - The sine row reads the best of 201 aperture delays.
+     - Judge at a measured aperture delay; a planted 1 LSB error must
+       survive.
+     - tests/test_adc_post.py; adc_sine.
+     - open: not changed
+   * - DR54
+     - medium
+     - bias_startup and clkgen_phases load their blocks lighter than the
+       core.
+     - Load as the core does.
+     - bias_startup and clkgen_phases at three corners.
+     - clkgen_phases fixed (every bootstrap, the freeze driver, the reference
+       network); bias_startup open
+   * - DR55
+     - low
+     - Some printed figures are partly assumed.
+     - Measure each at its corner or drop it.
+     - bias_op, bias_loop, latch_trim.
+     - open: not changed
+   * - DR56
+     - low
+     - Statuses and pending reasons did not follow the figures.
+     - Statuses follow the measured figures.
+     - Reading.
+     - this table
+
+6. Status
 =========
 
 The status above follows from the runs named in the datasheet and in the
@@ -323,24 +512,21 @@ design notes. The open findings are explained below.
   ff_hot, with the latch inputs at about 1.13 V at tt (slice_gain,
   g_cm_latch). The latch decides 0.1 mV in 0.55 ns at tt and about 1.0 ns at
   ss_cold (latch_decide, 0.95 V input common mode), against 0.25 and 0.45 ns.
-* DR3, DR12 and DR19. The bank's threshold errors are given in the datasheet
-  (section 5) with the CI run that made them. The systematic errors at
-  comparators 6 and 10 come from the plates: every group-switch gate falls
-  to VSS, so plates on VREF freeze about 10 mV lower than plates on VSS, and
-  the four rail bootstraps drive 14 to 47 um of switches each, so the light
-  rails' plates take more charge. Calibration ties every rail to VZ and sees
-  neither (design note on plate errors that calibration cannot see). A
-  release to each rail's own level with bootstraps sized to their lines cut
-  the nominal bank's errors from 1.00 to 0.36 LSB fine and 0.29 to 0.08 LSB
-  coarse at tt, and from 1.39 to 0.36 and 0.39 to 0.08 at ff_hot, but it
-  stopped every ss_cold transient, so it stays on branch railboot.
+* DR3, DR12 and DR19. In the second landing the systematic errors at
+  comparators 6 and 10 came from the plates: every group-switch gate falls
+  to VSS, so plates on VREF froze about 10 mV lower than plates on VSS, and
+  the four rail bootstraps drive 14 to 47 um of switches each (design note on
+  plate errors that calibration cannot see). A rail-level release cut the
+  nominal bank's errors to 0.36 LSB fine and 0.08 LSB coarse at tt and
+  ff_hot but stopped every ss_cold transient, so it was not taken into the
+  core. The split comparison node now freezes the threshold before any group
+  switch releases, so these plate terms no longer reach it (DR36).
 * DR5. The design bench cal_inputs calibrates with -320, 0 and +320 mV held
-  at the input and bisects the fine thresholds after each. On branch
-  railboot at tt without mismatch every comparator took other trims, by one
-  to three steps that follow the held input, and the thresholds after
-  calibration ended up to 0.375 LSB apart, against 0.05 LSB. ZERO and SHORT
-  therefore do not make the calibration blind to the input; the cause is not
-  separated yet.
+  at the input and bisects the fine thresholds after each. With the
+  rail-level release at tt without mismatch every comparator took other
+  trims, by one to three steps that follow the held input, and the
+  thresholds after calibration ended up to 0.375 LSB apart, against 0.05 LSB.
+  It has not run on the split comparison node.
 * DR8 and DR17. The trim step is 2.20 mV at tt, 1.45 mV at ss_cold and
   2.46 mV at ff_hot (slice_gain), within the specification's 2.5 mV; at ff_hot
   the step from -1 to 0 is still -0.35 mV.

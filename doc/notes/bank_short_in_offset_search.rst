@@ -7,8 +7,9 @@ Bank offsets with SHORT left to the controller
 Once the bank's B halves sampled through the copy of the bus switches, its
 offset search at trim zero put every comparator at the end of its range:
 -49.6 mV below comparator 8 and +49.6 mV above it, with 14 of 15 offsets not
-bracketed (bank without mismatch at tt and ff_hot, branch railboot, outside
-CI). The calibration and the thresholds after it were not affected.
+bracketed (bank without mismatch at tt and ff_hot, with the rail-level
+release of the design note on plate errors that calibration cannot see,
+outside CI). The calibration and the thresholds after it were not affected.
 
 2. Cause
 --------

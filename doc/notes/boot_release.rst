@@ -18,7 +18,7 @@ boot_drive now prints the release kick on its own (src_kick_release_mv,
 the largest excursion of SRC from its held level after EN falls), beside
 the excursion over the whole cycle (src_disturb_mv). The next table gives
 the figures of the unchanged driver, from
-`signoff sim signoff/eucwin.toml boot_drive --corner tt,ss_cold,ff_hot --out build/h3/boot`.
+`signoff sim signoff/eucwin.toml boot_drive --corner tt,ss_cold,ff_hot`, outside CI.
 
 ====================================  =======  =======  =======
 Figure                                tt       ss_cold  ff_hot
@@ -30,7 +30,7 @@ Turn-on time (ns)                     0.379    0.653    0.269
 Largest oxide voltage (V)             1.589    1.526    1.643
 ====================================  =======  =======  =======
 
-A copy of the bench at tt (build/h3/work/bootnl_tt.sp) replaced the load's
+A copy of the bench at tt replaced the load's
 80 um NMOS by 150 fF of gate to VSS, so that no channel sits on SRC. The
 release kick fell from 288 to 135 mV at SRC = VDD - 50 mV and from 239 to
 107 mV at SRC = 0.6 V. About half of the kick is therefore the driver's

@@ -50,7 +50,7 @@ RANGE, ZERO and SHORT.
 ---------
 
 The figures below are from ``signoff sim signoff/eucwin.toml clkgen_phases
---corner tt,ss_cold,ff_hot --out build/h2/ph``, the slow crossing ss, 1.08 V,
+--corner tt,ss_cold,ff_hot`` outside CI, the slow crossing ss, 1.08 V,
 125 C (``--corner ss_cold --at temp=125``) and ss, 1.08 V, -40 C with the
 passives at bcs (the ss_cold deck with res_bcs and cap_bcs, run by hand),
 all on the uncommitted tree of this change. The bench carries every
@@ -120,11 +120,14 @@ time points and 12,345 iterations at tt.
   FRZ is now an inverter behind a NAND4. The same form for REF slowed its
   fall by 0.2 ns, so REF stays a NOR4.
 
-4. Open items
--------------
+4. Changes at the core's integration
+------------------------------------
 
-The plate short lasts only one gate and the rail bootstraps' release (0.12
-to 0.24 ns); the track that follows removes all but about 1 % of what it
-leaves. G's reset itself is not in this bench, which has no slice, and its
-window is shortest at ss, 125 C. The margins at ss_cold are 48 ps on the
-freeze and 107 ps on the track.
+The figures above are from the generator as first built. In the core four
+things changed (design note on the split comparison node): REF now falls on
+PSOK from the reference network, once the rails are shorted, and PS rises
+with the timer's end instead of after FRZG is seen low; the replica boost
+line has the slice's driver and one 5 um varactor; the margin's long devices
+are 0.30 um; and the core's clock buffer is wider. The plate short therefore
+lasts as long as the reference network needs, and the timing at ss_cold in
+the slice bench is given in that note.

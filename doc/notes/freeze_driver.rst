@@ -33,13 +33,13 @@ inverter finishes the fall. The driver has 14 devices.
 2. Results
 ----------
 
-The next table gives the figures of frz_drive. The load is the core's
-FRZG load: 60 NMOS of 3/0.13 um, half with their channel at the corner's
+The next table gives the figures of frz_drive with the freeze pairs of the
+first cut of the varactor stage: 60 NMOS of 3/0.13 um, half with their channel at the corner's
 lowest T (0.5, 0.57 and 0.44 V) and half at 1.0 V, 30 clamp PMOS of
 0.5/0.13 um with source on V_B, and 25 fF. V_B comes from its corner value
 (0.968, 1.005 and 0.913 V) through 100 ohm with 360 pF. FRZ is high for
 1.2 ns at 250 MHz and the second cycle is measured. The figures come from
-plain ngspice runs of the deck in build/h4 under the project's simulator
+plain ngspice runs of the deck, outside CI, under the project's simulator
 settings. Rise runs from FRZ at VDD/2 to 90 % of the high level, fall from
 FRZ at VDD/2 to FRZG at 0.5 V. The V_B charge is the driver's own, per
 cycle, and leaves out the clamps' channel charge.
@@ -83,3 +83,7 @@ load (bias_loop carries the slices' charge and 20 uA). The level
 follows VDD with a slope of about 0.8, so it ranges from V_B + 0.67 V to
 V_B + 0.74 V over the corners. The bench does not yet check the driver
 under the varactor stage's width range (+/-50 %) or at the crossings.
+
+The core's freeze pairs are now 1.5 um (design note on the varactor card),
+half that load; frz_drive carries the new load, and its figures with it are
+those of the design bench's next run, not of this table.

@@ -52,10 +52,10 @@ Two effects make up the spread.
   the same rail voltage, and comparator 6, with 17 more units on R0 and 15
   more on RC on its P side, took the largest error.
 
-3. Fix on branch railboot, not in the core
---------------------------------------------
+3. Rail-level release, an attempt not in the core
+-------------------------------------------------
 
-On branch railboot each rail has its own bootstrap, eucwin_railboot, sized in proportion to its
+In this attempt each rail has its own bootstrap, eucwin_railboot, sized in proportion to its
 gate line (2.6 fF per um of switch and 25 fF of wiring, so 1.0, 0.79, 0.43
 and 0.42 of R0's), so every line boosts to the same level and falls as fast.
 The gate still falls to VSS through the same path on every rail, and once
@@ -74,8 +74,8 @@ starts it about 0.1 ns earlier.
 ---------
 
 The figures below are from ``signoff sim ... bank --samples 0`` outside CI:
-the 7e4c172 tree before, and branch railboot (commit 5c68d8d's bank, which
-adds the offsets under ZERO) after.
+the 7e4c172 tree before, and the rail-level release built on commit 5c68d8d
+(whose bank adds the offsets under ZERO) after. That tree was not merged.
 
 ============ =============== =============== ==============
 Corner       Fine (LSB)      Coarse (LSB)    Runs
@@ -101,8 +101,8 @@ At ss_cold the fix stopped every transient that ran it: adc_ramp at 32 ns in
 both windows ('timestep too small', trouble with node clkc), and the bank at
 108 ns (boost line of slice 0) and at 140 ns (clkc). The same adc_ramp deck
 with eucwin_boot on the rails passed 34 ns. A stopped ss_cold ramp leaves
-the met row calibration_cycles without a figure, so the fix stays on branch
-railboot until the ss_cold transient converges with it. Its bank figures at
+the met row calibration_cycles without a figure, so the fix was not taken
+into the core. Its bank figures at
 ss_cold would in any case measure the short track more than the thresholds.
 
 Copies of that adc_ramp deck run to 34 ns separate the parts only roughly,
@@ -115,10 +115,11 @@ its end in both windows (48 calibration cycles; screen of 1 LSB: 7 codes not
 seen in either window, worst code error 4 LSB fine and 2 LSB coarse, against
 8 codes and 13 LSB fine and 6 codes and 2 LSB coarse in the core, CI run of
 3449964), and so did the ss_cold bank without
-mismatch (all outside CI, branch railboot with the sizes set to 1.0). Equal
+mismatch (all outside CI, the rail-level release with the sizes set to 1.0). Equal
 sizes keep the release to the rail's level but give up the equal boost of
 the four lines, so the next step is that version's bank and slice_gain at
-the three corners.
+the three corners. The split comparison node (design note on it) froze the
+threshold before any group switch releases, so this attempt was dropped.
 
 6. Bench found on the way
 -------------------------
@@ -126,7 +127,7 @@ the three corners.
 The bank now feeds each slice's B halves through a fifteenth of the refnet's
 bus switches and wiring (design review DR33) and gives the phase and gate
 lines the core's wiring. With those loads slice_gain at ss_cold read a gain
-of 1.16 and a trim step of 12 mV on branch railboot, with G entering the
+of 1.16 and a trim step of 12 mV with the rail-level release, with G entering the
 latch at 0.81 V. Copies of that deck read 1.75 without the 25 fF gate lines,
 1.97 with eucwin_boot on the rails and 2.19 without the bus copy, so the
 ss_cold reading moves with every load near the 0.44 ns track (design review

@@ -22,12 +22,12 @@ unless stated).
 Device               Size                        Reason
 ==================== =========================== ======================================
 varactor (per side)  W = 7 um, L = 0.5 um, ng = 4 transit time a sixth of the rise
-C_O (per side)       cap_cmim 2 x 2.4 um, 7.5 fF C_F (4.6 fF) plus 2.5 fF extra overlap
+C_O (per side)       cap_cmim 2 x 1.2 um, 4 fF  bounds G's lift at ff_hot (section 3)
 T sampling switch    1 um, ng = 2                unchanged, 1.8 ns track
 T dummy              0.5 um, gate TRKG inverted  half size
 G reset switch       0.8 um                      residue under 0.1 mV at the input
 G reset dummy        0.4 um, gate GRST inverted  half size
-freeze pair          2 x 3 um NMOS, gate FRZG    G within 8 mV of T at ss_cold
+freeze pair          2 x 1.5 um NMOS, gate FRZG  G within 0.05 mV of T at the freeze
 middle-node clamp    PMOS 0.5 um to VB           off while FRZG is high
 boost driver         1 / 2 um, then 1 / 1.5 um   rise of 0.19 ns at ss_cold
 ==================== =========================== ======================================
@@ -52,8 +52,9 @@ keeps its 40 um, which still holds V_B within 10 mV up to 0.33 mA at ss_cold.
 ==========
 
 The figures are from ``signoff sim signoff/eucwin.toml BENCH --corner
-tt,ss_cold,ff_hot`` with the outputs in build/h1/mpa, build/h1/bias_op,
-build/h1/bias_loop and build/h1/bias_startup. In mpa_gain the join comes
+tt,ss_cold,ff_hot`` outside CI on the first cut of the stage (C_O of
+2 x 2.4 um, a freeze pair of 2 x 3 um and FRZG at VDD + 0.4 V), before the
+changes of section 3. In mpa_gain the join comes
 0.25 ns after the sampling edge, the freeze 1.05 ns after it, BST 1.15 ns
 after it and LAT 1.45 ns after it. G is loaded with the latch input pair and
 2 fF of wiring. The results are given in the next table.
@@ -88,25 +89,50 @@ The gain misses its target of 2.0 at ss_cold. The 1.94 there contains the
 lag of G behind T at the freeze, which enlarges G's differential, because the
 side whose T falls further turns its freeze pair on harder. With the freeze
 moved to 1.45 ns after the edge, G settles and the gain is 1.67 at ss_cold
-(alpha 0.78, beta 2.14). That run is build/h1/var/S_m4, with a G reset
-switch of 0.5 um. From alpha and beta, G keeps about 23 fF once the channel is
+(alpha 0.78, beta 2.14), in a copy of mpa_gain with a G reset switch of
+0.5 um. From alpha and beta, G keeps about 23 fF once the channel is
 empty (C_O, overlaps, the freeze pair's junction, the latch and wiring),
 against about 26 fF that the channel removes at 0.2 V of overdrive. A 10 um varactor gained only 1 %. Reaching 2.0 needs less
 fixed capacitance on G. C_O is the largest part, and G's maximum at ff_hot
 (1.30 V) leaves 0.42 V below VDD + 0.4 V for inputs short of full scale.
 
-The freeze pair needs more than the interface allows. At ss_cold T ends REF
+The freeze pair needed a higher gate. At ss_cold T ends REF
 near 0.69 V, where FRZG at VDD + 0.4 V barely turns the pair on. At 3 um per
 device, 0.6 ns after the join G is still 27 mV above T, and 0.8 ns after it
-8 mV. FRZG then carries 60 gates of 3 um, three times the interface's 1 um.
+8 mV. FRZG then carries 60 gates of 3 um.
 The pair's charge also lowers G by about 60 mV at ss_cold between the freeze
 and the boost. The charge is common mode, but the overdrive must cover it.
 
 At full scale G reaches 1.74 V at ff_hot and 1.77 V at ss_cold, above
-VDD + 0.4 V. This is the later oxide task.
+VDD + 0.4 V, which the oxide work must bound (DR41).
 
 At ff_hot the transit time is 47 ps against a 97 ps rise. The quasi-static
 condition is set at ss_cold only, and it is not met at ff_hot.
 
 The bias draws 65 to 96 uA against 61 to 65 uA before, because the replicas
 now have L = 0.5 um.
+
+4. Changes in the core
+======================
+
+Two changes followed. The freeze driver now precharges its boot capacitor to
+V_B, so FRZG sits about 0.67 V above V_B and the pair has about 0.4 V of
+overdrive at ss_cold (design note on the freeze driver). With that gate a
+pair of 1.5 um brings G within 0.05 mV of T at the freeze and lowers G by
+about 15 mV instead of 30 mV, which gives back most of the overdrive. C_O was
+then swept in copies of mpa_gain with FRZG at V_B + 0.67 V (outside CI):
+
+================ ======= ======= =======
+C_O per side     tt      ss_cold ff_hot
+================ ======= ======= =======
+none             2.09    2.19    1.39
+2 x 1.2 um       1.97    1.94    1.93
+2 x 1.8 um               1.84    1.88
+2 x 2.4 um               1.75    1.80
+================ ======= ======= =======
+
+Without C_O, G passes 1.6 V at ff_hot, the channel no longer empties and the
+gain falls to 1.39, so 2 x 1.2 um is kept. The overdrive before the boost is
+then 0.19 V at ss_cold, 6 mV under the floor of 0.2 V, and 0.34 V at
+ff_hot. G reaches at most 1.29 / 1.45 V at ss_cold / ff_hot for +/-5 mV and
+1.85 V at full-scale coarse input.

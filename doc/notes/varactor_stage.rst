@@ -2,6 +2,10 @@
 Varactor stage and its bias
 =================================
 
+This note records the first varactor stage, on the RF card with G as the
+array's top plate. The present stage is in the design note on the varactor
+card and the design note on the split comparison node.
+
 1. Design
 =========
 

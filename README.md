@@ -4,9 +4,12 @@ eucwin is a 4-bit windowed flash ADC IP on IHP SG13G2, built from the 1.2 V
 sg13_lv devices. It samples at 250 MS/s and digitises the error voltage of a
 buck controller in one of two windows: ±80 mV differential (10 mV LSB) for
 regulation, or ±320 mV (40 mV LSB) for load steps. Its fifteen comparators
-take their gain from MOS-varactor parametric amplification in the sampling
-network, with no static preamplifier, and a start-up search trims their
-offsets through a signed 5-bit load-capacitor trim in each latch.
+take their gain from MOS-varactor parametric amplification, with no static
+preamplifier, and a start-up search trims their offsets through a signed
+5-bit load-capacitor trim in each latch. Each comparator's node is split: the
+array's top plate T samples the input and takes the reference charge, and a
+freeze pair hands the comparison voltage to the varactor and latch node G,
+so the array tracks the next sample while G boosts and the latch decides.
 
 ## Block diagram
 
@@ -14,17 +17,18 @@ offsets through a signed 5-bit load-capacitor trim in each latch.
           INP INN                     VREF
            |   |                        |
            |   +-- eucwin_refnet -------+---- eucwin_bias (VB, VZ)
-           |   |   rails R0 R1 RC RF, input buses
+           |   |   rails R0 R1 RC RF, plate short, input buses
            v   v          |
    +----------------------------------------------+
    | eucwin_slice x 15                            |      CMP[14:0]
-   |  eucwin_sampler (P) -+                       |------------------> eucwin_cal (SystemVerilog)
-   |  eucwin_sampler (N) -+- eucwin_mpa -- eucwin_latch ---+           TRIM[74:0] HALF ZERO SHORT
-   +----------------------------------------------+        |                 |
-        ^  bootstrapped gates: eucwin_boot x 13            v                 |
-        |  phases: eucwin_clkgen <-- CLK             eucwin_encoder          |
-        +--------------------------------------------------|-----------------+
-                                                    eucwin_outreg --> D[3:0]
+   |  eucwin_sampler (P) -T-+                     |------------------> eucwin_cal (SystemVerilog)
+   |  eucwin_sampler (N) -T-+- eucwin_mpa -G- eucwin_latch ---+        TRIM[74:0] HALF ZERO SHORT
+   +----------------------------------------------+           |              |
+        ^  bootstrapped gates: eucwin_boot x 14               v              |
+        |  freeze line: eucwin_frzdrv                   eucwin_encoder       |
+        |  phases: eucwin_clkgen <-- CLK                      |              |
+        +-----------------------------------------------------|--------------+
+                                                       eucwin_outreg --> D[3:0]
 ```
 
 ## Results
@@ -123,28 +127,44 @@ edge of its range. Every open item is listed with its reason in
 
 ## Use
 
-Set-up and the ADC at the typical corner:
+A short look at the ADC working at the typical corner, about a minute:
 
-    make cosim && make sim CORNER=tt RANGE=0
+    make cosim && make try
+
+`make try` runs the clock generator's bench (the phases of a conversion, in
+calibration and in both windows) and the varactor stage's bench (the
+parametric gain of one slice's stage, its G levels and its boost) at tt.
+
+The whole ADC at one corner, about 40 minutes at tt:
+
+    make sim CORNER=tt RANGE=0
 
 `make sim` runs the whole ADC on transistors with the calibration controller
 acting, then the specification's ramp of 0.125 LSB a sample across the window
 that RANGE selects (0 fine, 1 coarse), at CORNER (tt, ss_cold or ff_hot)
-(bench adc_ramp_full). It takes about 183 cycles at 27 to 32 s of CPU each,
-81 to 97 minutes a run, too long for CI, which runs the calibration and a
-1 LSB screen instead (adc_ramp). `make cal SEED=n` runs the bank of fifteen slices under two
-mismatch draws from seed n and prints, for each comparator, its offset before
-calibration, its trim and its threshold errors after calibration in both
-windows.
+(bench adc_ramp, about 183 cycles). It prints its progress in cycles every
+half minute.
+
+`make cal CORNER=tt SEED=0` runs the bank of fifteen slices under mismatch
+and prints, for each comparator, its offset before calibration, its offset
+under ZERO, its trim and its threshold errors after calibration in both
+windows. SEED = 0 draws the samples of CI: SAMPLES (default 2) takes the
+first of them, and SAMPLES=3 all three of CI's. It takes about 85 cycles a
+sample.
 
 `make settings` runs the bank's deck with every trim held at zero under the
-simulator options in use and under the former ones (no KLU, 10 Gohm shunts),
-and prints how far each fine threshold moved between them.
+simulator options in use and under reltol = 1e-4, and prints how far each
+fine threshold moved between them.
 
-The tests of the measurement code, after installing what they import
-(numpy and pytest, from PyPI):
+Every target keeps its runs under OUT (default build/runs), so runs started
+side by side need only their own `OUT=folder`.
+
+The tests of the measurement code:
 
     make test
+
+The benches and tests import numpy and pytest beyond Python's standard
+library; `make test` installs both from PyPI.
 
 ## Sign-off
 

@@ -9,8 +9,10 @@ eucwin digitises the error voltage of a buck controller at 250 MS/s on IHP
 SG13G2 with the 1.2 V sg13_lv devices. Fifteen comparators sample the
 differential input on cap_cmim arrays, subtract their thresholds as reference
 charge, and take their gain from an NMOS-varactor parametric amplifier ahead of
-a StrongARM latch. There is no static preamplifier. A calibration controller
-trims each latch at start-up through a signed 5-bit load-capacitor trim.
+a StrongARM latch. There is no static preamplifier. Each comparator's node is
+split by a freeze pair, so the array tracks the next sample while the
+varactors boost and the latch decides. A calibration controller trims each
+latch at start-up through a signed 5-bit load-capacitor trim.
 
 RANGE selects one of two windows. The fine window covers ±80 mV differential
 with a 10 mV LSB and the coarse window ±320 mV with a 40 mV LSB. The range
@@ -43,8 +45,9 @@ TRIM0-74 input     trim of comparator k on TRIM[5(k-1)+4 : 5(k-1)], two's
                    complement, -16 to +15; change only while CLK is low
 HALF     input     adds half a trim step to every comparator, towards higher
                    TRIM
-CMP0-14  output    held decision of comparator k on CMP[k-1], valid from about
-                   2 ns after the rising CLK edge until the next decision
+CMP0-14  output    held decision of comparator k on CMP[k-1], valid from the
+                   rise of GRST (at ss_cold about 0.2 ns before the next
+                   rising edge) until the next decision
 D0-3     output    registered code, the number of comparators that read 1,
                    clocked on the rising CLK edge after the conversion
 ======== ========= ==========================================================
@@ -166,81 +169,55 @@ comparison node adds 12 devices to each slice, and the clock generator has
 ==================
 
 The figures below are from the schematic, and the limits are the
-specification's. Those marked CI run come from `.ci/run` on a clean clone of
-commit 3449964, with the bank's mismatch samples listed for each corner.
-Those marked d66a2e0 CI come from the CI run of that commit, the last in
-which the specification's ramp ran in CI (it runs as ``make sim`` since; the
-circuit has not changed). The others name their run, a `signoff sim` run
-outside CI on the commit given.
+specification's. Those marked CI come from `.ci/run` on a clean clone of
+commit 64185bd, with the bank's three mismatch samples listed for each
+corner (that run's configuration of the drawn slice failed on a pending line
+lost from the list, which the next commit restores). Those marked make sim come from the specification's ramp
+(adc_ramp_full) outside CI on the same circuit, with the input held two steps
+below the window's edge during calibration. Those marked slice timing come
+from a run of the slice_gain deck at ss_cold outside CI, against the CLK
+pin's edge.
 
-================================= ============ ============== ============== ============== ===================
-Figure                            Limit        tt             ss_cold        ff_hot         Run
-================================= ============ ============== ============== ============== ===================
-parametric gain (V/V)             >= 1.8       2.41           1.85           2.30           slice_gain, CI run
-largest trim step (mV)            <= 2.5       2.20           1.45           2.46           slice_gain, CI run
-trim range (mV)                                -28.1 / +28.1  -22.5 / +22.5  -31.7 / +34.3  slice_gain, CI run
-fine threshold error (LSB)        <= 0.4       1.11, 0.93,    1.49, 1.49,    1.49, 1.30,    bank, CI run
-                                               0.83           1.49           1.16
-coarse threshold error (LSB)      <= 0.3       0.22, 0.20,    1.49, 1.49,    0.41, 0.34,    bank, CI run
-                                               0.22           1.49           0.34
-offset sigma before trim (mV)     <= 4         8.7, 9.7, 7.4  45.2, 44.6,    9.8, 9.7, 9.3  bank, CI run
-                                  (stretch)                   43.9
-offset in conversion minus                     10.2, 7.8,     63, 75, 75     14.1, 10.9,    bank, CI run
-offset under ZERO, largest (mV)                7.8                           10.9
-conversion, edge to track (ns)    <= 2.2       2.21           3.57           1.64           clkgen_phases,
-                                                                                            56870db
-track (ns)                        >= 1.8       1.81           0.44           2.38           clkgen_phases,
-                                                                                            56870db
-V_B shift under full load (mV)    <= 10        0.69           1.18           2.55           bias_loop, CI run
-V_B loop phase margin (deg)       >= 45        66.2           72.3           71.2           bias_loop, CI run
-V_B start-up error (mV)           <= 5         0.00005        0.008          0.00003        bias_startup, CI run
-fine ramp: missing codes,         0, 0, 1      0, 0, 1        no value       2, 1, 2        adc_ramp_full, d66a2e0 CI
-bubbles, code error (LSB)
-coarse ramp: missing codes,       0, 0, 1      0, 0, 1        2, 0, 2        0, 0, 1        adc_ramp_full, d66a2e0 CI
-bubbles, code error (LSB)
-ramp threshold error, fine and                 0.88, 0.26     no value       1.12, 0.28     adc_ramp_full, d66a2e0 CI
+==================================== ======= ================ ================ ================ ================
+Figure                               Limit   tt               ss_cold          ff_hot           Run
+==================================== ======= ================ ================ ================ ================
+parametric gain (V/V)                >= 1.8  2.14             no figure        1.99             slice_gain, CI
+largest trim step (mV)               <= 2.5  3.05             no figure        3.52             slice_gain, CI
+trim range (mV)                              -44.4 / +45.8    no figure        -45.6 / +50.2    slice_gain, CI
+fine threshold error (LSB)           <= 0.4  0.71, 0.46, 0.67 1.51, none, 1.51 0.95, 0.67, 0.74 bank, CI
+coarse threshold error (LSB)         <= 0.3  0.46, 0.29, 0.76 0.08, none, 0.18 0.88, 0.76, 1.14 bank, CI
+offset sigma before trim (mV),       <= 4    9.2, 11.2, 9.5   15.4, none, 16.3 14.2, 15.3, 9.7  bank, CI
+stretch
+fine ramp: missing codes, bubbles,   0, 0, 1 0, 0, 1          0, 0, 1          0, 0, 1          make sim
+code error (LSB)
+coarse ramp: missing codes, bubbles, 0, 0, 1 0, 0, 1          0, 0, 1          no value         make sim
+code error (LSB)
+ramp threshold error, fine and               0.28, 0.53       0.40, 0.30       0.51, no value   make sim
 coarse (LSB)
-calibration cycles, fine and      <= 100       48, 48         48, 48         48, 48         adc_ramp, CI run
-coarse
-power, fine window (mW)           <= 4.6       2.60                                         adc_ramp, CI run
-screen of 1 LSB a sample, fine:                3, 0, 1        8, 1, 13       3, 0, 1        adc_ramp, CI run
-codes not seen, bubbles, code
-error (LSB)
-screen, coarse                                 0, 0, 0        6, 0, 2        0, 0, 0        adc_ramp, CI run
-sine, worst code error (LSB),     <= 1         1, 1                                         adc_sine, CI run
-two samples
-controller, unknown outputs       0            0                                            cal_reset, CI run
-after reset (bits)
-controller, stock flow: route     0, >= 0,     0, 0.018,                                    cal_flow, CI run
-violations, setup and hold slack  >= 0         0.127
-(ns)
-================================= ============ ============== ============== ============== ===================
+calibration cycles, fine and coarse  <= 100  48, 48           48, 48           48, 48           adc_ramp, CI
+power, fine window (mW)              <= 4.6  4.11                                               adc_ramp, CI
+near-Nyquist sine, worst code error, <= 1    1, 1                                               adc_sine, CI
+two samples (LSB)
+V_B loop phase margin (deg)          >= 45   73.7             70.9             74.4             bias_loop, CI
+V_B shift under full load (mV)       <= 10   2.1              5.7              4.3              bias_loop, CI
+V_B start-up error (mV)              <= 5    0.00022          0.00008          0.00264          bias_startup, CI
+freeze after the CLK edge (ns)       <= 1.4                   1.47                              slice timing
+array track (ns)                     >= 1.8                   1.83                              slice timing
+LAT to G reset (ns)                                           1.54                              slice timing
+==================================== ======= ================ ================ ================ ================
 
-At ff_hot the first sample's fine error of 1.49 LSB is comparator 6 at the
-end of the bisection's span of 1.5 LSB, so it is at least that. The bank's B
-halves sample through a fifteenth of the refnet's bus switches
-and wiring, and it prints each comparator's offset under ZERO beside its
-offset in conversion. Their difference, up to 14 mV, is what calibration
-cannot see. Most of it comes from the plates: every group-switch gate falls
-to VSS, so plates on VREF freeze about 10 mV lower than plates on VSS, and
-the four rail bootstraps drive 14 to 47 um of switches each (design note on
-plate errors that calibration cannot see). At ss_cold every bisection ends
-at the edge of its range, so those figures measure the short track, not the
-thresholds. The ramps run without mismatch, so their threshold errors are
-the systematic part of the bank's. At ff_hot in the fine window comparator 6 sits at
-+1.12 LSB and meets comparator 7, and comparator 10 at -1.01 LSB meets
-comparator 9, which makes the two missing codes. At ss_cold the short track
-leaves the G nodes with part of the last conversion, so the coarse ramp
-misses two codes there, and the bank's bisection ends at the same error in
-most comparators, so its ss_cold figures measure that fault more than the
-thresholds. The ss_cold ramp in the fine window was killed for memory in the
-CI run of d66a2e0 and has no value (section 6). The ramp figures above come
-from the specification's ramp, which runs outside CI since then (section 6).
-CI's screen gives each code one sample in its middle, so a threshold 0.5 LSB
-off already takes a code from it. In the fine window it does not see codes
-1, 6 and 9 at tt and 3, 6 and 9 at ff_hot: comparators 6 and 10 are more
-than half an LSB off, as in the bank. At ss_cold in the fine window the short
-track gives a code error of 13 LSB.
+slice_gain gives no figure at ss_cold, and the bank none in one of its three
+samples there: G's loop ends only about 0.2 ns before the next edge, near
+the benches' read limit of 3.9 ns, and both stop with a late-conversion fault
+rather than read a stale decision. The
+latch decides 0.1 mV in 1.16 ns there (latch_decide), and LAT to the G reset
+is 1.54 ns, 1.33 decision times against the 1.5 of the timing budget. The
+trim step is over its limit at tt and ff_hot, where the trim is also not
+monotonic, because the latch inputs sit at 1.37 V after the boost at tt,
+against 1.13 V for which the trim weights were sized. The ramps run without
+mismatch, so their threshold errors are the systematic part of the bank's.
+CI runs the calibration and a screen of 1 LSB a sample instead of the
+specification's ramp (section 6).
 
 6. Simulation
 =============
@@ -284,7 +261,10 @@ ss_cold
 
 The CPU per iteration moves with the machine's load (19 ms in this run), so
 the iterations are the figure to compare. At 944 iterations a cycle the specification's ramp of about 183
-cycles runs in CI as adc_ramp.
+cycles took about 55 minutes a run beside other runs. It has not yet moved
+into CI: the coarse run at ff_hot found no operating point with its input
+held past full scale, and its deck has not run again since it starts at the
+window's edge.
 
 7. Open items
 =============

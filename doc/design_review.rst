@@ -340,9 +340,10 @@ comparison node.
        the latch decides.
      - clkgen_phases (freeze_ns, track_ns, lat_to_grst_ns); slice_gain;
        adc_ramp at ss_cold.
-     - split node in the core; track 1.85 ns at ss_cold (clkgen_phases), but
-       the freeze comes 1.47 ns after the CLK pin's edge in slice_gain
-       against 1.4 ns
+     - split node in the core; at ss_cold the track is 1.83 ns, but the
+       freeze comes 1.47 ns after the CLK pin's edge against 1.4 ns and G's
+       loop ends 0.2 ns before the next edge (slice_gain deck, timing run);
+       open
    * - DR36
      - high
      - Thresholds frozen as the plates float carry a rail-dependent plate

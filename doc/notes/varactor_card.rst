@@ -21,8 +21,8 @@ unless stated).
 ==================== =========================== ======================================
 Device               Size                        Reason
 ==================== =========================== ======================================
-varactor (per side)  W = 7 um, L = 0.5 um, ng = 4 transit time a sixth of the rise
-C_O (per side)       cap_cmim 2 x 1.2 um, 4 fF  bounds G's lift at ff_hot (section 3)
+varactor (per side)  W/L = 7/0.5 um, ng = 4      transit time a sixth of the rise
+C_O (per side)       cap_cmim 2 x 1.2 um, 4 fF   bounds G's lift at ff_hot (section 4)
 T sampling switch    1 um, ng = 2                unchanged, 1.8 ns track
 T dummy              0.5 um, gate TRKG inverted  half size
 G reset switch       0.8 um                      residue under 0.1 mV at the input

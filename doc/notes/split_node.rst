@@ -55,12 +55,14 @@ other when REF fell, and the track still lasted 1.85 ns.
 **LAT came before the slices' boost lines were high.** The clock generator's
 replica line had a 6 um driver and one 7 um varactor, against 1.5 um and two
 7 um varactors on each slice's line. It now has the slice's driver and one
-5 um varactor on V_B, which holds more inversion charge per um than G does
-before the boost, so the replica line is the later one.
+5 um varactor on V_B, which holds about as much inversion charge as the
+slice's two varactors at G's level before the boost (5 um at 0.58 V of
+overdrive against 14 um at 0.19 V). That the replica line is never the
+earlier one has not been checked in a bench that carries both lines.
 
 **G's loop overran at ss_cold.** In slice_gain at ss_cold every conversion
-ended late: GRST rose 3.91 ns after the CLK pin's edge against the bench's
-limit of 3.9 ns, because the core's clock buffer adds about 0.12 ns before
+ended late: GRST rose 3.91 ns after the start of the clock source's rise,
+past the bench's limit of 3.9 ns from that instant, because the core's clock buffer adds about 0.12 ns before
 TRKG and the margin was 1.63 ns. The clock buffer was widened (2 / 4 um, then
 8 / 16 um) and the margin's long devices shortened from 0.38 to 0.30 um. In
 a timing run of the slice_gain deck at ss_cold (outside CI) the edges then

@@ -74,18 +74,22 @@ The specification's ramp does not run in CI yet: one run took about 55
 minutes beside other runs (about 40 minutes at the CI run's 13 s a cycle),
 and the coarse run at ff_hot found no operating point with its
 input held past full scale, so the deck now starts at the window's edge. The
-CI run took @CI_TIME@ against the specification's aim of 30 minutes; every
+CI run of 49f1927 took 2,900 s (48 minutes) against the specification's aim
+of 30 minutes and gave the same figures as that of 64185bd, except the CPU
+seconds a cycle (13.7, 13.0 and 13.2 s, with the same iterations); every
 open item is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Use
 
-A short look at the ADC working at the typical corner, about a minute:
+A short look at the ADC working at the typical corner:
 
     make cosim && make try
 
 `make try` runs the clock generator's bench (the phases of a conversion, in
 calibration and in both windows) and the varactor stage's bench (the
-parametric gain of one slice's stage, its G levels and its boost) at tt.
+parametric gain of one slice's stage, its G levels and its boost) at tt. In
+single runs outside CI their analyses took 35 s (at ff_hot) and 28 s; the
+target as a whole has not been timed.
 
 The whole ADC at one corner, about 55 minutes at tt beside other runs:
 

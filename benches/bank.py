@@ -34,8 +34,10 @@ CAL_CYCLES = 56
 SETTLE_AFTER_DONE = 3
 ZERO_SETTLE = 3
 OFFSET_SPAN = 0.05
-# After calibration the spans cover the trim range (about +/-28 mV), so a
-# comparator whose trim ran to an end still brackets its threshold.
+# After calibration the spans are +/-3 LSB fine and +/-1.5 LSB coarse. The
+# trim spans about +/-45 mV at the input (slice_gain), so a comparator left
+# far off by a trim at its end is not bracketed, and the bank then stops with
+# a fault that names it rather than print a capped figure.
 FINE_SPAN = 0.030
 COARSE_SPAN = 0.060
 RESOLUTION = {"fine": 0.25e-3, "coarse": 1.0e-3, "offset": 0.8e-3}

@@ -1,6 +1,8 @@
 Bootstrap driver release kick
 =============================
 
+Every figure in this note is from the schematic; no layout is drawn yet.
+
 1. Question
 -----------
 

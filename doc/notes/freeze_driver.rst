@@ -1,6 +1,8 @@
 Freeze-switch gate driver
 =========================
 
+Every figure in this note is from the schematic; no layout is drawn yet.
+
 1. Design
 ---------
 

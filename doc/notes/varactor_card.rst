@@ -2,6 +2,8 @@
 Varactor stage on the standard card
 =====================================
 
+Every figure in this note is from the schematic; no layout is drawn yet.
+
 1. Design
 =========
 

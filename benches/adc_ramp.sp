@@ -13,5 +13,6 @@ eucwin whole ADC: calibration, then a 1 LSB per sample screen across one window
 * then needed source stepping and the run stopped at 0.6 ns on 'timestep too
 * small' (CI run of 2a908f1). From the bottom it passed 14 ns (outside CI).
 .param nsamp=16 step_lsb=1 lead=0.5
+.param cal_level={va}
 .include benches/adc_ramp.inc
 .end

@@ -8,5 +8,6 @@ eucwin whole ADC: calibration, then a 0.125 LSB per sample ramp across one windo
 * coarse window's operating point failed at ff_hot (outside CI).
 .param window=0
 .param nsamp=128 step_lsb=0.125 lead=0.5
+.param cal_level={va}
 .include benches/adc_ramp.inc
 .end

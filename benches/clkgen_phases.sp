@@ -43,24 +43,20 @@ Rref   VREFS  VREF 10
 Cref   VREF   0 1n
 Vvz    VZS    0 0.14
 Rvz    VZS    VZ 80
-Xrefn  VREF VZ RANGE ZERO PS PSOK INP INN BUSP BUSN GBPP GBPN GBNN GBNP
-+ R0 R1 RC RF VDD VSS eucwin_refnet
+Xrefn  VREF VZ RANGE ZERO PS PSOK R0 R1 RC RF VDD VSS eucwin_refnet
 Xpr0   R0     VSS cparasitic c=0.75p
 Xpr1   R1     VSS cparasitic c=0.75p
 Xprc   RC     VSS cparasitic c=0.3p
 Xprf   RF     VSS cparasitic c=0.3p
 
-* inputs at mid-scale through the source's 100 ohm, buses through the
-* refnet's bus switches with the B halves of fifteen arrays
+* inputs at mid-scale through the source's 100 ohm
 Vin    INS    0 0.6
 Rinp   INS    INP 100
 Rinn   INS    INN 100
-Xwbp   BUSP   VSS cparasitic c=1.5p
-Xwbn   BUSN   VSS cparasitic c=1.5p
 
 * ------------------------------------------------------------------ generator
-Xdut CLK RANGE_IN ZERO_IN SHORT_IN RELS GSW GRS FRZG VB PSOK TRKG TRKI TRKC
-+ TRKS GRST FRZ PS REF BST LAT OUT RANGE ZERO VDDC VSS eucwin_clkgen
+Xdut CLK RANGE_IN ZERO_IN SHORT_IN RELS GSW GRS FRZG VB PSOK TRKG TRKI TRKA
++ TRKC TRKS GRST FRZ PS REF BST LAT OUT RANGE ZERO VDDC VSS eucwin_clkgen
 
 * ------------------------------------------------------------------ bootstraps
 * Every bootstrap the core has on the generator's lines
@@ -70,14 +66,12 @@ Xbr0   REF    R0   RELS VDD VSS eucwin_boot
 Xbr1   REF    R1   S1   VDD VSS eucwin_boot
 Xbrc   REF    RC   SC   VDD VSS eucwin_boot
 Xbrf   REF    RF   SF   VDD VSS eucwin_boot
-Xbip   TRKI   INP  GIP  VDD VSS eucwin_boot
-Xbin   TRKI   INN  GIN  VDD VSS eucwin_boot
-Xbbp   TRKI   BUSP GBP  VDD VSS eucwin_boot
-Xbbn   TRKI   BUSN GBN  VDD VSS eucwin_boot
-Xbcp   TRKC   INP  GBPP VDD VSS eucwin_boot
-Xbcn   TRKC   INN  GBNN VDD VSS eucwin_boot
-Xbsp   TRKS   INN  GBPN VDD VSS eucwin_boot
-Xbsn   TRKS   INP  GBNP VDD VSS eucwin_boot
+Xbap   TRKA   INP  GAP  VDD VSS eucwin_boot
+Xbbp   TRKC   INP  GBP  VDD VSS eucwin_boot
+Xbxp   TRKS   INN  GXP  VDD VSS eucwin_boot
+Xban   TRKC   INN  GAN  VDD VSS eucwin_boot
+Xbbn   TRKA   INN  GBN  VDD VSS eucwin_boot
+Xbxn   TRKS   INP  GXN  VDD VSS eucwin_boot
 
 * freeze driver of the core, on the shared FRZG line
 Xfrz   FRZ    VB   FRZG VDD VSS eucwin_frzdrv
@@ -120,19 +114,19 @@ Xws1   S1     VSS  cparasitic c=25f
 Xwsc   SC     VSS  cparasitic c=25f
 Xwsf   SF     VSS  cparasitic c=25f
 
-* input switches of fifteen A and B halves
-Xlgip  INP    GIP  INP  VSS sg13_lv_nmos w=15u   l=0.13u ng=8
-Xlgin  INN    GIN  INN  VSS sg13_lv_nmos w=15u   l=0.13u ng=8
-Xlgbp  BUSP   GBP  BUSP VSS sg13_lv_nmos w=21u   l=0.13u ng=8
-Xlgbn  BUSN   GBN  BUSN VSS sg13_lv_nmos w=21u   l=0.13u ng=8
-Xwgip  GIP    VSS  cparasitic c=25f
-Xwgin  GIN    VSS  cparasitic c=25f
+* own and crossing input switches of fifteen A and B halves
+Xlgap  INP    GAP  INP  VSS sg13_lv_nmos w=15u   l=0.13u ng=8
+Xlgbp  INP    GBP  INP  VSS sg13_lv_nmos w=21u   l=0.13u ng=8
+Xlgxp  INN    GXP  INN  VSS sg13_lv_nmos w=21u   l=0.13u ng=8
+Xlgan  INN    GAN  INN  VSS sg13_lv_nmos w=15u   l=0.13u ng=8
+Xlgbn  INN    GBN  INN  VSS sg13_lv_nmos w=21u   l=0.13u ng=8
+Xlgxn  INP    GXN  INP  VSS sg13_lv_nmos w=15u   l=0.13u ng=8
+Xwgap  GAP    VSS  cparasitic c=25f
 Xwgbp  GBP    VSS  cparasitic c=25f
+Xwgxp  GXP    VSS  cparasitic c=25f
+Xwgan  GAN    VSS  cparasitic c=25f
 Xwgbn  GBN    VSS  cparasitic c=25f
-Xwgbpp GBPP   VSS  cparasitic c=25f
-Xwgbpn GBPN   VSS  cparasitic c=25f
-Xwgbnn GBNN   VSS  cparasitic c=25f
-Xwgbnp GBNP   VSS  cparasitic c=25f
+Xwgxn  GXN    VSS  cparasitic c=25f
 
 * register clock and modes
 Xlout  OUT    VSS  cparasitic c=20f
@@ -147,7 +141,7 @@ Xlzero ZERO   VSS  cparasitic c=20f
 *   ref_settle     REF rise to the freeze, the rails' settling
 *   plate_short    PS rise to RELS at VDD/2: rails leave their sources and
 *                  are tied, with the group switches still on
-*   track          TRKI rise to the next fall of TRKG (sampling instant)
+*   track          TRKA rise to the next fall of TRKG (sampling instant)
 *   lat_to_grst    LAT rise to GRST rise, against 1.5 decision times
 *   g_loop         freeze to GRST rise
 *   g_budget       freeze to the next join, the room for G's whole loop
@@ -178,7 +172,7 @@ while pass < 3
   meas tran t_lat_rise   when v(lat)=$&half  rise=1 td=$&start
   meas tran t_grst_rise  when v(grst)=$&half rise=1 td=$&t_lat_rise
   meas tran t_trkg_rise  when v(trkg)=$&half rise=1 td=$&t_trkg_fall
-  meas tran t_trki_rise  when v(trki)=$&half rise=1 td=$&t_trkg_rise
+  meas tran t_trka_rise  when v(trka)=$&half rise=1 td=$&t_trkg_rise
   meas tran t_next_fall  when v(trkg)=$&half fall=1 td=$&tnext
   meas tran t_next_join  when v(frz)=$&half  rise=1 td=$&tnext
   meas tran t_rels_low   when v(rels)=$&half fall=1 td=$&t_ps_rise
@@ -207,8 +201,8 @@ while pass < 3
   let bst_rise   = 1e9*(t_bst_rise - start)
   let lat_rise   = 1e9*(t_lat_rise - start)
   let lat_grst   = 1e9*(t_grst_rise - t_lat_rise)
-  let release    = 1e9*(t_trki_rise - start)
-  let track      = 1e9*(t_next_fall - t_trki_rise)
+  let release    = 1e9*(t_trka_rise - start)
+  let track      = 1e9*(t_next_fall - t_trka_rise)
   let g_loop     = 1e9*(t_grst_rise - t_freeze)
   let g_budget   = 1e9*(t_next_join - t_freeze)
   let g_reset    = 1e9*(t_next_join - t_grst_rise)

@@ -3,12 +3,11 @@
 # ==============================================================================
 """Netlist text shared by the slice benches (slice_gain, bank).
 
-Each slice gets its own input pair, so thresholds can be searched in parallel.
-Its B halves sample its own pins through a fifteenth of the refnet's bus
-switches and bus wiring, which SHORT crosses as in the core, and every input
-and bus switch takes its bootstrapped gate from a driver referred to the
-common mode. Clock phases, VB, the rails and their bootstraps are the real
-blocks, loaded by every slice of the bench.
+Each slice gets its own input pair, so thresholds can be searched in parallel,
+and its own crossing switches take the other pin of that pair under SHORT, as
+in the core. Every input switch takes its bootstrapped gate from a driver
+referred to the common mode. Clock phases, VB, the rails and their bootstraps
+are the real blocks, loaded by every slice of the bench.
 """
 
 import sys
@@ -17,10 +16,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
 import make_core  # noqa: E402
 
-# each slice's share of the refnet's bus switches
-BUS_SHARE = 0.0667
 # wiring of each bootstrapped gate line across fifteen slices, as in the core
 GATE_LINE_FF = 25
+# input switch gates and their enables, as in the core
+INPUT_GATES = (("gap", "trka"), ("gbp", "trkc"), ("gxp", "trks"), ("gan", "trkc"), ("gbn", "trka"), ("gxn", "trks"))
 
 
 def twos_complement(value):
@@ -32,8 +31,8 @@ def twos_complement(value):
 
 def drivers(rangebit="rangec", zero="zeroc", short="shortc", core_lines=True):
     """Clock generator, bias, rails and bootstraps. Needs nodes vddc, clkc, vrefc and cm.
-    core_lines adds the bus-switch drivers and the core's phase and gate-line
-    wiring; without it the phase and input gate lines carry only their devices."""
+    core_lines adds the core's phase and gate-line wiring; without it the phase
+    and input gate lines carry only their devices."""
     lines = ["* ---------------------------------------------------------------- drivers",
              "* clock and mode inputs meet an inverter pair, as in the core"]
     for name, pin, wn, wp in (("CK", "clkc", 2.0, 4.0), ("RG", rangebit, 0.5, 1.0), ("ZR", zero, 0.5, 1.0), ("SH", short, 0.5, 1.0)):
@@ -41,29 +40,20 @@ def drivers(rangebit="rangec", zero="zeroc", short="shortc", core_lines=True):
                   f"XI{name}1P {name.lower()}b {pin} vddc vddc sg13_lv_pmos w={wp}u l=0.13u",
                   f"XI{name}2N {name.lower()}i {name.lower()}b 0 0 sg13_lv_nmos w={4 * wn if name == 'CK' else wn}u l=0.13u",
                   f"XI{name}2P {name.lower()}i {name.lower()}b vddc vddc sg13_lv_pmos w={4 * wp if name == 'CK' else wp}u l=0.13u"]
-    lines += ["XCLK cki rgi zri shi s0 gsw grs frzg vb psok trkg trki trkc trks grst frz ps ref bst lat out",
+    lines += ["XCLK cki rgi zri shi s0 gsw grs frzg vb psok trkg trki trka trkc trks grst frz ps ref bst lat out",
               "+ rangel zerol vddc 0 eucwin_clkgen",
               "XBIAS vrefc zerol vb vz vddc 0 eucwin_bias",
-              "XREF vrefc vz rangel zerol ps psok cm cm cm cm 0 0 0 0 r0 r1 rc rf vddc 0 eucwin_refnet",
+              "XREF vrefc vz rangel zerol ps psok r0 r1 rc rf vddc 0 eucwin_refnet",
               "XFRZ frz vb frzg vddc 0 eucwin_frzdrv",
               "XBVB trkg vb gsw vddc 0 eucwin_boot",
               "XBVG grst vb grs vddc 0 eucwin_boot",
-              "XBIP trki cm gip vddc 0 eucwin_boot",
-              "XBIN trki cm gin vddc 0 eucwin_boot",
-              "XBBP trki cm gbp vddc 0 eucwin_boot",
-              "XBBN trki cm gbn vddc 0 eucwin_boot"]
-    if core_lines:
-        lines += ["* bus switches, a fifteenth in each slice",
-                  "XBPP trkc cm gbpp vddc 0 eucwin_boot",
-                  "XBPN trks cm gbpn vddc 0 eucwin_boot",
-                  "XBNN trkc cm gbnn vddc 0 eucwin_boot",
-                  "XBNP trks cm gbnp vddc 0 eucwin_boot"]
+              *(f"XB{gate} {enable} cm {gate} vddc 0 eucwin_boot" for gate, enable in INPUT_GATES)]
     lines += [f"XB{rail} ref {rail.lower()} {gate.lower()} vddc 0 eucwin_boot" for rail, gate in make_core.RAIL_GATES.items()]
     if core_lines:
         lines += ["* phase and input gate lines, as long as the core's",
                   *(f"XW{net.lower()} {net.lower()} 0 cparasitic c={cap}" for net, cap in make_core.PHASE_LINES),
                   *(f"XW{gate} {gate} 0 cparasitic c={GATE_LINE_FF}f"
-                    for gate in ("gsw", "grs", "frzg", "gip", "gin", "gbp", "gbn", "gbpp", "gbpn", "gbnn", "gbnp",
+                    for gate in ("gsw", "grs", "frzg", *(gate for gate, _ in INPUT_GATES),
                                  *(g.lower() for g in make_core.RAIL_GATES.values())))]
     lines += ["* out is left with the load of the output register",
               "COUT out 0 20f"]
@@ -84,11 +74,10 @@ def drivers(rangebit="rangec", zero="zeroc", short="shortc", core_lines=True):
 POWER_UP = "optran 1 1 1 10n 5u 1u"
 
 
-def slices(comparators, trims, buses=True):
+def slices(comparators, trims):
     """One slice per entry: comparators[j] is the wiring (1..15) of slice j, trims[j] the node
     prefix of its five active-high trim lines and half line, which get the core's inverters.
-    Without trims the active-low lines tb<j>_<bit> and hb<j> are left to the bench. Without
-    buses the B halves sample the slice's own pins directly."""
+    Without trims the active-low lines tb<j>_<bit> and hb<j> are left to the bench."""
     table = make_core.wiring()
     lines = ["* ---------------------------------------------------------------- slices"]
     for j, k in enumerate(comparators):
@@ -102,20 +91,7 @@ def slices(comparators, trims, buses=True):
                           f"XT{j}_{bit}P tb{j}_{bit} {trims[j]}{bit} vddc vddc sg13_lv_pmos w=1.0u l=0.13u"]
             lines += [f"XT{j}_hN hb{j} {trims[j]}h 0 0 sg13_lv_nmos w=0.5u l=0.13u",
                       f"XT{j}_hP hb{j} {trims[j]}h vddc vddc sg13_lv_pmos w=1.0u l=0.13u"]
-        if not buses:
-            lines += [f"XS{j} ip{j} in{j} ip{j} in{j} gip gin gbp gbn vb gsw grs frzg trkg grst bst lat",
-                      f"+ {plates_p}",
-                      f"+ {plates_n}",
-                      f"+ {' '.join(f'tb{j}_{bit}' for bit in range(5))} hb{j} cmp{j} vddc 0 eucwin_slice",
-                      f"CC{j} cmp{j} 0 5f"]
-            continue
-        lines += [f"XBUS{j}PP busp{j} gbpp ip{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",
-                  f"XBUS{j}PN busp{j} gbpn in{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",
-                  f"XBUS{j}NN busn{j} gbnn in{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",
-                  f"XBUS{j}NP busn{j} gbnp ip{j} 0 sg13_lv_nmos w=20u l=0.13u ng=4 m={BUS_SHARE}",
-                  f"XWBP{j} busp{j} 0 cparasitic c=4f",
-                  f"XWBN{j} busn{j} 0 cparasitic c=4f"]
-        lines += [f"XS{j} ip{j} in{j} busp{j} busn{j} gip gin gbp gbn vb gsw grs frzg trkg grst bst lat",
+        lines += [f"XS{j} ip{j} in{j} {' '.join(gate for gate, _ in INPUT_GATES)} vb gsw grs frzg trkg grst bst lat",
                   f"+ {plates_p}",
                   f"+ {plates_n}",
                   f"+ {' '.join(f'tb{j}_{bit}' for bit in range(5))} hb{j} cmp{j} vddc 0 eucwin_slice",

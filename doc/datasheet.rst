@@ -40,7 +40,8 @@ CLK      input     250 MHz conversion clock; a conversion starts on its rising
 RANGE    input     0 fine window, 1 coarse window; retimed on the falling CLK
                    edge
 ZERO     input     calibration: every rail tied to VZ = 28/64 VREF
-SHORT    input     calibration: B halves of the arrays sample the other pin
+SHORT    input     calibration: both arrays sample half A on INP and half B
+                   on INN
 TRIM0-74 input     trim of comparator k on TRIM[5(k-1)+4 : 5(k-1)], two's
                    complement, -16 to +15; change only while CLK is low
 HALF     input     adds half a trim step to every comparator, towards higher
@@ -134,19 +135,18 @@ The blocks and their device counts are given below.
 ============== ==== =========================================================
 Block          PSP  Function
 ============== ==== =========================================================
-eucwin_clkgen  184  self-timed TRKG, GRST, TRKI, TRKC, TRKS, FRZ, REF, PS,
+eucwin_clkgen  184  self-timed TRKG, GRST, TRKI, TRKA, TRKC, TRKS, FRZ, REF, PS,
                     BST, LAT and OUT from CLK, with detectors on the boosted
                     lines, a replica boost driver and a replica comparator;
                     RANGE, ZERO and SHORT retimed on the falling CLK edge,
                     each master with a keeper
 eucwin_boot    13   constant-Vgs gate drive for the switches of one source
-                    node (14 in the core)
+                    node and enable (12 in the core)
 eucwin_frzdrv  13   the freeze pairs' gate line, boosted about 0.7 V above
                     V_B from a 29 x 29 um cap_cmim precharged to V_B
 eucwin_bias    13   V_B from a replica loop with a compensated pass device,
                     360 pF of MOS decoupling; VZ divider switched by ZERO
-eucwin_refnet  55   rails R0, R1, RC, RF with the plate short, and the four
-                    input-bus switches
+eucwin_refnet  51   rails R0, R1, RC, RF with the plate short
 eucwin_sampler 12   one side of a slice: 32 cap_cmim units of 2 x 2 um in
                     groups of 16, 8, 4, 2, 1, 1, input and group switches
 eucwin_mpa     24   two NMOS varactors (W = 7 um, L = 0.5 um, standard card),
@@ -154,16 +154,18 @@ eucwin_mpa     24   two NMOS varactors (W = 7 um, L = 0.5 um, standard card),
                     pairs with their clamps, boost driver
 eucwin_latch   41   StrongARM latch with clamps, 5-bit and half-unit trim,
                     SR latch and buffer
-eucwin_slice   89   two samplers, one varactor stage and one latch
+eucwin_slice   95   two samplers, the six crossing switches of SHORT, one
+                    varactor stage and one latch
 eucwin_encoder 178  bubble correction and ROM encoder
 eucwin_outreg  68   four flip-flops
-eucwin_core    2196 all of the above, with fifteen slices and 84 input
+eucwin_core    2256 all of the above, with fifteen slices and 84 input
                     inverters
 ============== ==== =========================================================
 
-The core is 25% over the plan's budget of 1,750 devices: the split
-comparison node adds 12 devices to each slice, and the clock generator has
-184 against 70 and the encoder 178 against 150.
+The core is 29% over the plan's budget of 1,750 devices: the split
+comparison node adds 12 devices to each slice and the crossing switches of
+SHORT 6, and the clock generator has 184 against 70 and the encoder 178
+against 150.
 
 5. Characteristics
 ==================

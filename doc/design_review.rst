@@ -65,10 +65,12 @@ DR11 to DR14.
      - high
      - SHORT sampled one pin on both sides, so the calibration common mode
        followed the input.
-     - Halves A and B, with bus switches that cross the B halves under SHORT.
-     - adc_ramp and adc_sine calibrate through the real bus switches;
-       cal_inputs calibrates three times with -320, 0 and +320 mV held.
-     - open
+     - Halves A and B; under SHORT both arrays hold half A on INP and half B
+       on INN through crossing switches of the same size in each slice.
+     - held_input rows (adc_ramp_held at ss_cold with -320 and +320 mV held);
+       short_levels; cal_inputs.
+     - fixed for the ramps; comparators 1 and 15 still follow the held input
+       by up to 1.75 mV at G
    * - DR6
      - high
      - beta left out the floating arrays seen through their plate parasitics.
@@ -501,6 +503,13 @@ comparison node.
      - Statuses follow the measured figures.
      - Reading.
      - this table
+   * - DR57
+     - high
+     - At ss_cold a calibration with -320 mV held left every threshold about
+       1 LSB low: the halves reached their pins by different paths.
+     - Same path for each pin on both sides.
+     - held_input rows; short_levels.
+     - fixed
 
 6. Status
 =========
@@ -522,12 +531,17 @@ design notes. The open findings are explained below.
   ff_hot but stopped every ss_cold transient, so it was not taken into the
   core. The split comparison node now freezes the threshold before any group
   switch releases, so these plate terms no longer reach it (DR36).
-* DR5. The design bench cal_inputs calibrates with -320, 0 and +320 mV held
-  at the input and bisects the fine thresholds after each. With the
-  rail-level release at tt without mismatch every comparator took other
-  trims, by one to three steps that follow the held input, and the
-  thresholds after calibration ended up to 0.375 LSB apart, against 0.05 LSB.
-  It has not run on the split comparison node.
+* DR5 and DR57. Under SHORT the P array's B half and the N array's A half
+  cross, so each pin reaches both arrays through the same half, switch and
+  bootstrap (design note on the calibration that followed the held input).
+  The rows held_input_fine_ramp_missing_codes and
+  held_input_fine_ramp_bubbles run the fine ramp at ss_cold after a
+  calibration with -320 and +320 mV held, in two mismatch samples; before
+  the crossing every run missed one code, after it none misses a code or
+  shows a bubble (figures in the datasheet). Comparators 1 and 15 still
+  follow the held input by up to 1.75 mV at G, through the rails' settling
+  at the freeze (pending item cal_input_levels). The slice bench cal_inputs
+  has not run on the split comparison node.
 * DR8 and DR17. The trim step is 2.20 mV at tt, 1.45 mV at ss_cold and
   2.46 mV at ff_hot (slice_gain), within the specification's 2.5 mV; at ff_hot
   the step from -1 to 0 is still -0.35 mV.

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt eucwin_clkgen CLK RANGE_IN ZERO_IN SHORT_IN RELS GSW GRS FRZG VB PSOK
-+ TRKG TRKI TRKC TRKS GRST FRZ PS REF BST LAT OUT RANGE ZERO VDD VSS
++ TRKG TRKI TRKA TRKC TRKS GRST FRZ PS REF BST LAT OUT RANGE ZERO VDD VSS
 
 * ------------------------------------------------------------------ clock input
 Xckbp    CKB   CLK   VDD  VDD sg13_lv_pmos w=2u    l=0.13u
@@ -42,11 +42,12 @@ Xtgn1    TRKG  CONV  TGM  VSS sg13_lv_nmos w=10u   l=0.13u ng=4
 Xtgn2    TGM   PSN   VSS  VSS sg13_lv_nmos w=10u   l=0.13u ng=4
 Xtgn3    TGM   RELS  VSS  VSS sg13_lv_nmos w=2u    l=0.13u
 
-* input switches open two gates after TRKG
-Xti1p    TI1   TRKG  VDD  VDD sg13_lv_pmos w=4u    l=0.13u ng=2
-Xti1n    TI1   TRKG  VSS  VSS sg13_lv_nmos w=6u    l=0.13u ng=2
-Xti2p    TRKI  TI1   VDD  VDD sg13_lv_pmos w=16u   l=0.13u ng=4
-Xti2n    TRKI  TI1   VSS  VSS sg13_lv_nmos w=8u    l=0.13u ng=4
+* input switches open two gates after TRKG. TI1 also drives the three
+* input switch enables below.
+Xti1p    TI1   TRKG  VDD  VDD sg13_lv_pmos w=8u    l=0.13u ng=4
+Xti1n    TI1   TRKG  VSS  VSS sg13_lv_nmos w=12u   l=0.13u ng=4
+Xti2p    TRKI  TI1   VDD  VDD sg13_lv_pmos w=8u    l=0.13u ng=2
+Xti2n    TRKI  TI1   VSS  VSS sg13_lv_nmos w=4u    l=0.13u ng=2
 
 * ------------------------------------------------------------------ boosted line detectors
 * Each boosted line drives the gate of an NMOS follower, so no oxide sees
@@ -287,18 +288,24 @@ Xsh1n    SHB   SHS   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
 Xsh2p    SHT   SHB   VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u
 Xsh2n    SHT   SHB   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
 
-* ------------------------------------------------------------------ bus switch enables
-* TRKC = TRKI and not SHORT, TRKS = TRKI and SHORT
-Xtcp1    TCN   TRKI  VDD  VDD sg13_lv_pmos w=1u    l=0.13u
-Xtcp2    TCN   SHB   VDD  VDD sg13_lv_pmos w=1u    l=0.13u
-Xtcn1    TCN   TRKI  TCM  VSS sg13_lv_nmos w=1u    l=0.13u
-Xtcn2    TCM   SHB   VSS  VSS sg13_lv_nmos w=1u    l=0.13u
-Xtcip    TRKC  TCN   VDD  VDD sg13_lv_pmos w=3u    l=0.13u
-Xtcin    TRKC  TCN   VSS  VSS sg13_lv_nmos w=1.5u  l=0.13u
-Xtsp1    TSN   TRKI  VDD  VDD sg13_lv_pmos w=1u    l=0.13u
-Xtsp2    TSN   SHT   VDD  VDD sg13_lv_pmos w=1u    l=0.13u
-Xtsn1    TSN   TRKI  TSM  VSS sg13_lv_nmos w=1u    l=0.13u
-Xtsn2    TSM   SHT   VSS  VSS sg13_lv_nmos w=1u    l=0.13u
-Xtsip    TRKS  TSN   VDD  VDD sg13_lv_pmos w=3u    l=0.13u
-Xtsin    TRKS  TSN   VSS  VSS sg13_lv_nmos w=1.5u  l=0.13u
+* ------------------------------------------------------------------ input switch enables
+* TRKA = TRKI, TRKC = TRKI and not SHORT, TRKS = TRKI and SHORT, each one
+* NOR gate from TI1 like TRKI itself. TRKA's second input is tied off, so
+* the three have the same gates and each drives two bootstraps: the own and
+* the crossing switches of one pin close together under SHORT. The mode
+* input's PMOS sits on VDD, so its channel does not swing with TI1 and kick
+* SHB or SHT: with it on the output side TRKS rose later than TRKA, and
+* under SHORT the comparison voltage followed the held input by 1.6 mV.
+Xtap1    TAM   VSS   VDD  VDD sg13_lv_pmos w=12u   l=0.13u ng=4
+Xtap2    TRKA  TI1   TAM  VDD sg13_lv_pmos w=12u   l=0.13u ng=4
+Xtan1    TRKA  TI1   VSS  VSS sg13_lv_nmos w=3u    l=0.13u
+Xtan2    TRKA  VSS   VSS  VSS sg13_lv_nmos w=3u    l=0.13u
+Xtcp1    TCM   SHT   VDD  VDD sg13_lv_pmos w=12u   l=0.13u ng=4
+Xtcp2    TRKC  TI1   TCM  VDD sg13_lv_pmos w=12u   l=0.13u ng=4
+Xtcn1    TRKC  TI1   VSS  VSS sg13_lv_nmos w=3u    l=0.13u
+Xtcn2    TRKC  SHT   VSS  VSS sg13_lv_nmos w=3u    l=0.13u
+Xtsp1    TSM   SHB   VDD  VDD sg13_lv_pmos w=12u   l=0.13u ng=4
+Xtsp2    TRKS  TI1   TSM  VDD sg13_lv_pmos w=12u   l=0.13u ng=4
+Xtsn1    TRKS  TI1   VSS  VSS sg13_lv_nmos w=3u    l=0.13u
+Xtsn2    TRKS  SHB   VSS  VSS sg13_lv_nmos w=3u    l=0.13u
 .ends eucwin_clkgen

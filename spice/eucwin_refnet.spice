@@ -1,9 +1,8 @@
 * ==============================================================================
-* eucwin_refnet.spice  Reference rails and input buses
+* eucwin_refnet.spice  Reference rails and plate short
 * ==============================================================================
 
-.subckt eucwin_refnet VREF VZ RANGE ZERO PS PSOK INP INN BUSP BUSN GBPP GBPN GBNN GBNP
-+ R0 R1 RC RF VDD VSS
+.subckt eucwin_refnet VREF VZ RANGE ZERO PS PSOK R0 R1 RC RF VDD VSS
 
 * ---------------------------------------------------------------- mode decode
 * selects, static
@@ -107,17 +106,5 @@ XWR0  R0  VSS  cparasitic c=40f
 XWR1  R1  VSS  cparasitic c=40f
 XWRC  RC  VSS  cparasitic c=40f
 XWRF  RF  VSS  cparasitic c=40f
-
-* ---------------------------------------------------------------- input buses
-* Each bus feeds the B halves of fifteen arrays (about 1.5 pF), so a bus
-* switch of about 50 ohm keeps the bus within the input's own time constant.
-XBPP  BUSP  GBPP  INP  VSS  sg13_lv_nmos w=20u l=0.13u ng=4
-XBPN  BUSP  GBPN  INN  VSS  sg13_lv_nmos w=20u l=0.13u ng=4
-XBNN  BUSN  GBNN  INN  VSS  sg13_lv_nmos w=20u l=0.13u ng=4
-XBNP  BUSN  GBNP  INP  VSS  sg13_lv_nmos w=20u l=0.13u ng=4
-
-* bus wiring
-XWBP  BUSP  VSS  cparasitic c=60f
-XWBN  BUSN  VSS  cparasitic c=60f
 
 .ends eucwin_refnet

@@ -1,7 +1,8 @@
 * ==============================================================================
 * eucwin_sampler.spice  One side of a slice: array and switches
 * ==============================================================================
-.subckt eucwin_sampler G IA IB GA GB L16 L8 L4 L2 L1A L1B S16 S8 S4 S2 S1A S1B VSS
+.subckt eucwin_sampler G IN GA GB P16 P8 P4 P2 P1A P1B L16 L8 L4 L2 L1A L1B
++ S16 S8 S4 S2 S1A S1B VSS
 
 * ---------------------------------------------------------------- unit capacitors
 * One instance per unit, so that every unit draws its own mismatch.
@@ -39,15 +40,16 @@ XC1A_0    G  P1A  cap_cmim w=2u l=2u
 XC1B_0    G  P1B  cap_cmim w=2u l=2u
 
 * ---------------------------------------------------------------- input switches
-* No dummies: the plates are driven again by the group switches. The plate is
-* the shared inner diffusion (ng=2) to keep the plate junctions small. About
-* 0.06 um per unit; with the group switches C_bp is 4.7 fF, 2.3% of C_S.
-XI16      P16  GA IA VSS sg13_lv_nmos w=1.0u  l=0.13u ng=2
-XI8       P8   GB IB VSS sg13_lv_nmos w=0.5u  l=0.13u ng=2
-XI4       P4   GB IB VSS sg13_lv_nmos w=0.3u  l=0.13u ng=2
-XI2       P2   GB IB VSS sg13_lv_nmos w=0.3u  l=0.13u ng=2
-XI1A      P1A  GB IB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XI1B      P1B  GB IB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* Half A (the 16-unit group) on GA, half B on GB, both from the side's own
+* pin. No dummies: the plates are driven again by the group switches. The
+* plate is the shared inner diffusion (ng=2) to keep the plate junctions
+* small. About 0.06 um per unit.
+XI16      P16  GA IN VSS sg13_lv_nmos w=1.0u  l=0.13u ng=2
+XI8       P8   GB IN VSS sg13_lv_nmos w=0.5u  l=0.13u ng=2
+XI4       P4   GB IN VSS sg13_lv_nmos w=0.3u  l=0.13u ng=2
+XI2       P2   GB IN VSS sg13_lv_nmos w=0.3u  l=0.13u ng=2
+XI1A      P1A  GB IN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XI1B      P1B  GB IN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * ---------------------------------------------------------------- group switches
 * 0.1 um per unit settles every plate within 2 mV of its rail in 0.4 ns at

@@ -85,10 +85,10 @@ def netlist():
     out += ["XWHALF HALFB VSS cparasitic c=30f", ""]
 
     out += ["* ---------------------------------------------------------------- timing and bias",
-            "XCLK CLKI RANGEI ZEROI SHORTI S0 GSW GRS FRZG VB PSOK TRKG TRKI TRKC TRKS GRST FRZ PS REF BST LAT OUT",
+            "XCLK CLKI RANGEI ZEROI SHORTI S0 GSW GRS FRZG VB PSOK TRKG TRKI TRKA TRKC TRKS GRST FRZ PS REF BST LAT OUT",
             "+ RANGEL ZEROL VDD VSS eucwin_clkgen",
             "XBIAS VREF ZEROL VB VZ VDD VSS eucwin_bias",
-            "XREF VREF VZ RANGEL ZEROL PS PSOK INP INN BUSP BUSN GBPP GBPN GBNN GBNP R0 R1 RC RF VDD VSS eucwin_refnet",
+            "XREF VREF VZ RANGEL ZEROL PS PSOK R0 R1 RC RF VDD VSS eucwin_refnet",
             "* freeze switches' gate line",
             "XFRZ FRZ VB FRZG VDD VSS eucwin_frzdrv",
             "",
@@ -97,12 +97,12 @@ def netlist():
             ""]
 
     out += ["* ---------------------------------------------------------------- bootstrapped gates",
-            "* one driver for each source node"]
+            "* One driver for each source node and enable. Under SHORT the P side's B",
+            "* half samples INN and the N side's A half INP, so each pin's own and",
+            "* crossing drivers carry the same switches (GAP and GXN, GBN and GXP)."]
     boots = (("BVB", "TRKG", "VB", "GSW"), ("BVG", "GRST", "VB", "GRS"),
-             ("BIP", "TRKI", "INP", "GIP"), ("BIN", "TRKI", "INN", "GIN"),
-             ("BBP", "TRKI", "BUSP", "GBP"), ("BBN", "TRKI", "BUSN", "GBN"),
-             ("BPP", "TRKC", "INP", "GBPP"), ("BPN", "TRKS", "INN", "GBPN"),
-             ("BNN", "TRKC", "INN", "GBNN"), ("BNP", "TRKS", "INP", "GBNP"),
+             ("BAP", "TRKA", "INP", "GAP"), ("BBP", "TRKC", "INP", "GBP"), ("BXP", "TRKS", "INN", "GXP"),
+             ("BAN", "TRKC", "INN", "GAN"), ("BBN", "TRKA", "INN", "GBN"), ("BXN", "TRKS", "INP", "GXN"),
              *((f"B{rail}", "REF", rail, RAIL_GATES[rail]) for rail in RAILS))
     out += [f"X{name} {enable} {source} {gate} VDD VSS eucwin_boot" for name, enable, source, gate in boots]
     out += ["* gate lines across fifteen slices",
@@ -118,7 +118,7 @@ def netlist():
         plates_n = " ".join(rails_n) + " " + " ".join(RAIL_GATES[rail] for rail in rails_n)
         trim = " ".join(f"TB{k}_{bit}" for bit in range(5))
         out += [f"* comparator {k}: fine {fine_p}/{fine_n}, coarse {coarse_p}/{coarse_n} units on VREF",
-                f"XS{k} INP INN BUSP BUSN GIP GIN GBP GBN VB GSW GRS FRZG TRKG GRST BST LAT",
+                f"XS{k} INP INN GAP GBP GXP GAN GBN GXN VB GSW GRS FRZG TRKG GRST BST LAT",
                 f"+ {plates_p}",
                 f"+ {plates_n}",
                 f"+ {trim} HALFB CMP{k - 1} VDD VSS eucwin_slice"]

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "spice"))
 import make_core  # noqa: E402
 
-SLICE_PORTS = ("INP INN BUSP BUSN GIP GIN GBP GBN VB GSW GRS FRZG TRKG GRST BST LAT "
+SLICE_PORTS = ("INP INN GAP GBP GXP GAN GBN GXN VB GSW GRS FRZG TRKG GRST BST LAT "
                "PL16 PL8 PL4 PL2 PL1A PL1B PS16 PS8 PS4 PS2 PS1A PS1B "
                "NL16 NL8 NL4 NL2 NL1A NL1B NS16 NS8 NS4 NS2 NS1A NS1B "
                "T0B T1B T2B T3B T4B HALFB CMP VDD VSS").split()
@@ -33,18 +33,36 @@ def slices_of(text):
     return found
 
 
+# Each input switch gate's bootstrap: (source pin, enable). Under SHORT both
+# arrays hold half A on INP and half B on INN, so each pin's own and crossing
+# gates must share their enable.
+INPUT_GATES = {"GAP": ("INP", "TRKA"), "GBP": ("INP", "TRKC"), "GXP": ("INN", "TRKS"),
+               "GAN": ("INN", "TRKC"), "GBN": ("INN", "TRKA"), "GXN": ("INP", "TRKS")}
+
+
+def boots_of(text):
+    """{gate net: (source net, enable net)} of every eucwin_boot instance."""
+    return {gate: (source, enable)
+            for enable, source, gate in re.findall(r"(?m)^XB\w+ (\S+) (\S+) (\S+) VDD VSS eucwin_boot$", text)}
+
+
 def inverters_of(text):
     """{output net: input net} of the input inverters' NMOS halves."""
     return {out: inp for out, inp in re.findall(r"(?m)^XIT\d+N (\S+) (\S+) VSS VSS sg13_lv_nmos", text)}
 
 
 def check(text):
-    slices, inverters = slices_of(text), inverters_of(text)
+    slices, inverters, boots = slices_of(text), inverters_of(text), boots_of(text)
     if sorted(slices) != list(range(1, 16)):
         raise WiringError(f"slices {sorted(slices)}")
     for k, ports in slices.items():
         if ports["CMP"] != f"CMP{k - 1}":
             raise WiringError(f"slice {k} drives {ports['CMP']}")
+        if (ports["INP"], ports["INN"]) != ("INP", "INN"):
+            raise WiringError(f"slice {k} takes its inputs from {ports['INP']} and {ports['INN']}")
+        for port, wanted in INPUT_GATES.items():
+            if boots.get(ports[port]) != wanted:
+                raise WiringError(f"slice {k} gate {port} is driven from {boots.get(ports[port])}, not {wanted}")
         for bit in range(5):
             pin = inverters.get(ports[f"T{bit}B"])
             if pin != f"TRIM{5 * (k - 1) + bit}":
@@ -93,6 +111,18 @@ def test_swapped_rails_fail():
     swapped = text[:first.start(1)] + first[2] + " " + first[1] + text[first.end(2):]
     with pytest.raises(WiringError):
         check(swapped)
+
+
+def test_swapped_crossing_gates_fail():
+    text = make_core.netlist().replace("XS4 INP INN GAP GBP GXP GAN GBN GXN", "XS4 INP INN GAP GBP GXN GAN GBN GXP")
+    with pytest.raises(WiringError, match="slice 4 gate GXP"):
+        check(text)
+
+
+def test_crossing_gate_on_the_wrong_enable_fails():
+    text = make_core.netlist().replace("XBXN TRKS INP GXN", "XBXN TRKA INP GXN")
+    with pytest.raises(WiringError, match="gate GXN"):
+        check(text)
 
 
 def test_truncated_netlist_fails():

@@ -16,15 +16,15 @@ so the array tracks the next sample while G boosts and the latch decides.
 ```
           INP INN                     VREF
            |   |                        |
-           |   +-- eucwin_refnet -------+---- eucwin_bias (VB, VZ)
-           |   |   rails R0 R1 RC RF, plate short, input buses
+           |   |   eucwin_refnet -------+---- eucwin_bias (VB, VZ)
+           |   |   rails R0 R1 RC RF, plate short
            v   v          |
    +----------------------------------------------+
    | eucwin_slice x 15                            |      CMP[14:0]
    |  eucwin_sampler (P) -T-+                     |------------------> eucwin_cal (SystemVerilog)
    |  eucwin_sampler (N) -T-+- eucwin_mpa -G- eucwin_latch ---+        TRIM[74:0] HALF ZERO SHORT
    +----------------------------------------------+           |              |
-        ^  bootstrapped gates: eucwin_boot x 14               v              |
+        ^  bootstrapped gates: eucwin_boot x 12               v              |
         |  freeze line: eucwin_frzdrv                   eucwin_encoder       |
         |  phases: eucwin_clkgen <-- CLK                      |              |
         +-----------------------------------------------------|--------------+

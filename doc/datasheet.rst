@@ -76,15 +76,16 @@ Phase     Action and start
 ========= ============================================================
 TRKG      falls on the rising edge: T leaves V_B at a signal-independent
           instant; GRST falls with it and G leaves V_B
-TRKI      falls two gates later: the plates keep the input
+TRKI      falls two gates later with the input switch enables TRKA, TRKC
+          and TRKS: the plates keep the input
 FRZ, REF  rise once the T and G switch lines are seen low: G joins T,
           and the plate groups go to their rails
 FRZ falls when the REF timer runs out: the freeze, which sets the threshold
 PS        rises with the freeze: every rail leaves its source and the four
           rails are shorted, with the group switches still closed
 REF falls once eucwin_refnet reports the rails shorted (PSOK)
-track     TRKG and TRKI rise once the R0 group-switch gate is low: the
-          plates track the input from one level and T tracks V_B
+track     TRKG, TRKI and the enables rise once the R0 group-switch gate is
+          low: the plates track the input from one level and T tracks V_B
 BST       rises once FRZG is seen low: the varactor source and drain step
           from VSS to VDD
 LAT       the latch decides once a replica boost line is high; its SR
@@ -116,6 +117,20 @@ comparator that reads 1 with both inputs at the common mode has its threshold
 below zero and needs a higher TRIM. The search takes 48 cycles, then ZERO and
 SHORT fall and DONE and HALF rise. TRIM is two's complement, and a higher TRIM
 raises the threshold monotonically.
+
+Under SHORT the P array's B half and the N array's A half take the other
+pin, so both arrays hold their A half (16 units) on INP and their B half on
+INN, the midpoint of the pins with no differential. Each pin reaches both
+arrays through the same half, switch size and bootstrap, so what the track
+leaves unsettled is common mode, and INP and INN may carry any level of the
+coarse window during calibration. After a calibration with -320 or +320 mV
+held, the fine ramp at ss_cold has no missing code and no bubble
+(section 5), and each comparator's threshold on that ramp, read from its
+first decision of 1, lies within 0.32 LSB between the two held levels in both
+mismatch samples (codes tables of adc_ramp_held in the CI run of 7b56913).
+The outer comparators still follow the held level a little, through the
+rails' settling at the freeze: comparators 1 and 15 by up to 1.75 mV at G at
+ss_cold with +320 mV held (short_levels, outside CI).
 
 During calibration all rails go to VZ, which eucwin_bias makes from a divider
 of VREF switched in only while ZERO is high. The arrays push about 0.15 mA
@@ -172,24 +187,27 @@ against 150.
 
 The figures below are from the schematic, and the limits are the
 specification's. Those marked CI come from `.ci/run` on a clean clone of
-commit 64185bd, with the bank's three mismatch samples listed for each
-corner (that run's configuration of the drawn slice failed on a pending line
-lost from the list, which the next commit restores). Those marked make sim come from the specification's ramp
-(adc_ramp_full) outside CI on the same circuit, with the input held two steps
-below the window's edge during calibration. Those marked slice timing come
-from a run of the slice_gain deck at ss_cold outside CI, against the CLK
-pin's edge.
+commit 7b56913, with the bank's three mismatch samples listed for each
+corner. Those marked make sim come from the specification's ramp
+(adc_ramp_full) outside CI on the circuit of commit 64185bd, before the
+crossing of SHORT, with the input held two steps below the window's edge
+during calibration. Those marked slice timing come from a run of the
+slice_gain deck at ss_cold outside CI on that earlier circuit, against the
+CLK pin's edge.
 
 ==================================== ======= ================ ================ ================ ================
 Figure                               Limit   tt               ss_cold          ff_hot           Run
 ==================================== ======= ================ ================ ================ ================
-parametric gain (V/V)                >= 1.8  2.14             no figure        1.99             slice_gain, CI
-largest trim step (mV)               <= 2.5  3.05             no figure        3.52             slice_gain, CI
-trim range (mV)                              -44.4 / +45.8    no figure        -45.6 / +50.2    slice_gain, CI
-fine threshold error (LSB)           <= 0.4  0.71, 0.46, 0.67 1.51, none, 1.51 0.95, 0.67, 0.74 bank, CI
-coarse threshold error (LSB)         <= 0.3  0.46, 0.29, 0.76 0.08, none, 0.18 0.88, 0.76, 1.14 bank, CI
-offset sigma before trim (mV),       <= 4    9.2, 11.2, 9.5   15.4, none, 16.3 14.2, 15.3, 9.7  bank, CI
+parametric gain (V/V)                >= 1.8  2.12             no figure        1.97             slice_gain, CI
+largest trim step (mV)               <= 2.5  3.05             no figure        3.75             slice_gain, CI
+trim range (mV)                              -42.1 / +45.7    no figure        -50.0 / +52.9    slice_gain, CI
+fine threshold error (LSB)           <= 0.4  0.53, 0.64, 0.67 1.51, none, 1.51 0.60, 0.74, none bank, CI
+coarse threshold error (LSB)         <= 0.3  0.36, 0.36, 0.76 0.08, none, 0.18 0.86, 0.76, none bank, CI
+offset sigma before trim (mV),       <= 4    7.1, 7.9, 8.4    9.8, none, 7.0   10.8, 11.5, none bank, CI
 stretch
+fine ramp after a calibration with   0, 0                     0, 0, 1 in each                   adc_ramp_held, CI
+-320 and +320 mV held, two samples:
+missing codes, bubbles, code error
 fine ramp: missing codes, bubbles,   0, 0, 1 0, 0, 1          0, 0, 1          0, 0, 1          make sim
 code error (LSB)
 coarse ramp: missing codes, bubbles, 0, 0, 1 0, 0, 1          0, 0, 1          no value         make sim
@@ -197,7 +215,7 @@ code error (LSB)
 ramp threshold error, fine and               0.28, 0.53       0.40, 0.30       0.51, no value   make sim
 coarse (LSB)
 calibration cycles, fine and coarse  <= 100  48, 48           48, 48           48, 48           adc_ramp, CI
-power, fine window (mW)              <= 4.6  4.11                                               adc_ramp, CI
+power, fine window (mW)              <= 4.6  3.95                                               adc_ramp, CI
 near-Nyquist sine, worst code error, <= 1    1, 1                                               adc_sine, CI
 two samples (LSB)
 V_B loop phase margin (deg)          >= 45   73.7             70.9             74.4             bias_loop, CI
@@ -211,15 +229,16 @@ LAT to G reset (ns)                                           1.54              
 slice_gain gives no figure at ss_cold, and the bank none in one of its three
 samples there: G's loop ends only about 0.2 ns before the next edge, near
 the benches' read limit of 3.9 ns, and both stop with a late-conversion fault
-rather than read a stale decision. The
-latch decides 0.1 mV in 1.16 ns there (latch_decide), and LAT to the G reset
-is 1.54 ns, 1.33 decision times against the 1.5 of the timing budget. The
-trim step is over its limit at tt and ff_hot, where the trim is also not
-monotonic, because the latch inputs sit at 1.37 V after the boost at tt,
-against 1.13 V for which the trim weights were sized. The ramps run without
-mismatch, so their threshold errors are the systematic part of the bank's.
-CI runs the calibration and a screen of 1 LSB a sample instead of the
-specification's ramp (section 6).
+rather than read a stale decision. The latch decides 0.1 mV in 1.16 ns there
+(latch_decide), and LAT to the G reset is 1.54 ns, 1.33 decision times
+against the 1.5 of the timing budget. At ff_hot the bank's third sample
+stops because the offset of comparator 4 under ZERO lies outside its search
+span of +/-50 mV. The trim step is over its limit at tt and ff_hot, where the
+trim is also not monotonic, because the latch inputs sit at 1.35 V after the
+boost at tt, against 1.13 V for which the trim weights were sized. The ramps
+of make sim run without mismatch, so their threshold errors are the
+systematic part of the bank's. CI runs the calibration and a screen of
+1 LSB a sample instead of the specification's ramp (section 6).
 
 6. Simulation
 =============
@@ -244,29 +263,30 @@ model in the deck ngspice repeats the power-up transient at every step of
 its operating-point loop.
 
 The cost of a whole-core run is given below, from the calibration and 1 LSB
-screen of adc_ramp in a run of the whole sign-off outside CI (six ramps, nine
-bank runs and the slice benches on eight cores), against the second
-landing's figures (its CI run of d66a2e0).
+screen of adc_ramp in the fine window in the CI run of 7b56913 (every core
+busy), against the second landing's figures (its CI run of d66a2e0).
 
 =================================== ============ ============ ==========
 Quantity                            This core    Second core  Plan
 =================================== ============ ============ ==========
-PSP devices in eucwin_core          2,196        1,914        1,750
-CPU per cycle at tt (s)             17.9         31.9         15
-CPU per cycle at ss_cold (s)        16.8         32.1         18
-accepted time points per cycle, tt  167          323
-rejected time points per cycle, tt  59           129
-Newton iterations per cycle, tt     944          1,661
-Newton iterations per cycle,        912
+PSP devices in eucwin_core          2,256        1,914        1,750
+CPU per cycle at tt (s)             13.2         31.9         15
+CPU per cycle at ss_cold (s)        12.8         32.1         18
+accepted time points per cycle, tt  161          323
+rejected time points per cycle, tt  61           129
+Newton iterations per cycle, tt     925          1,661
+Newton iterations per cycle,        906
 ss_cold
 =================================== ============ ============ ==========
 
-The CPU per iteration moves with the machine's load (19 ms in this run), so
-the iterations are the figure to compare. At 944 iterations a cycle the specification's ramp of about 183
-cycles took about 55 minutes a run beside other runs. It has not yet moved
-into CI: the coarse run at ff_hot found no operating point with its input
-held past full scale, and its deck has not run again since it starts at the
-window's edge.
+The CPU per iteration moves with the machine's load, so the iterations are
+the figure to compare. adc_ramp_held, the specification's fine ramp of about
+183 cycles after a calibration with the input held, runs in CI at ss_cold in
+two samples and two levels, in 38 to 42 minutes a run in the CI run of
+7b56913, which took 4,590 s in all. The specification's ramp in
+both windows at every corner (adc_ramp_full) has not yet moved into CI: the
+coarse run at ff_hot found no operating point with its input held past full
+scale, and its deck has not run again since it starts at the window's edge.
 
 7. Open items
 =============

@@ -9,11 +9,14 @@ and on the fixed tree.
 1. Failure
 ----------
 
-At ss_cold a calibration with -320 mV held at the input left the fine ramp
-without code 0: every trim came out 3 to 6 steps lower than after a
-calibration with -80 mV held, and the thresholds sat 0.7 to 1.3 LSB below
-their ideal. At tt the two calibrations differed by one step in one
-comparator.
+At ss_cold a calibration with -320 or +320 mV held at the input left the
+fine ramp with one missing code. adc_ramp_held ran the specification's fine
+ramp after each calibration in mismatch samples 1 and 2: all four runs
+missed one code, with a worst code error of 2 LSB. Each comparator's
+threshold on the ramp, read from its first decision of 1 in the bench's
+codes table, sat 0.28 to 1.17 LSB below its ideal after -320 mV and up to
+1.50 LSB above it after +320 mV, 1.0 to 2.5 LSB apart between the two
+levels.
 
 short_levels holds ZERO and SHORT high, every trim at zero and the input at
 a fixed level, and reads G_P - G_N as BST rises, which is what the
@@ -47,8 +50,7 @@ neither path had settled at the sampling instant. With -320 mV held, the
 plates of the 8-unit group sat 18.7 mV below the source's 0.76 V and the
 A half 8.4 mV below it, and T, still recovering through the T switch,
 differed by 7.4 mV between the sides (scratch copy of short_levels that also
-saved the plates and buses, outside CI). The sum reached the latch as
-8.3 mV, about 1.1 LSB at the input.
+saved the plates and buses, outside CI). The sum reached G as 8.3 mV.
 
 3. Fix
 ------
@@ -101,10 +103,12 @@ pin, and the only groups that sum to 16 are half A and half B, so the
 crossing cannot balance this term. It shrinks only with the rails and plates
 settled at the freeze (pending item cal_input_levels).
 
-The ramps after a calibration with the input held are those of the rows
-held_input_fine_ramp_missing_codes and held_input_fine_ramp_bubbles
-(adc_ramp_held at ss_cold, mismatch samples 1 and 2), whose figures are in
-the datasheet.
+adc_ramp_held, now the bench of the rows held_input_fine_ramp_missing_codes
+and held_input_fine_ramp_bubbles, gave no missing code, no bubble and a worst
+code error of 1 LSB in all four runs, the same outside CI and in the CI run
+of 7b56913. The thresholds lie within -0.40 to +0.41 LSB of their ideal, and
+within 0.32 LSB of each other between the two held levels, about one trim
+step (3.05 mV at tt in slice_gain).
 
 5. Operating point
 ------------------
@@ -115,6 +119,7 @@ after it. The deck now takes its operating point at the ramp's start and
 steps to the held level at 1 ns, before the first edge. After the fix the
 operating point of sample 2 at ss_cold still fails in gmin and source
 stepping at the ramp's start, and the run goes on from ngspice's transient
-operating point; the whole-core benches of CI (adc_ramp at three corners in
-both windows, adc_sine at tt in both samples) converged in dynamic gmin
-stepping (operating-point copies of their decks, outside CI).
+operating point, which signoff notes; the whole-core benches of CI
+(adc_ramp at three corners in both windows, adc_sine at tt in both samples)
+converged in dynamic gmin stepping (operating-point copies of their decks,
+outside CI).

@@ -35,49 +35,49 @@ so the array tracks the next sample while G boosts and the latch decides.
 
 Every figure is from the schematic (no layout is drawn yet), and the limits
 are the specification's. *CI run* is `.ci/run` on a clean clone of commit
-64185bd (its configuration of the drawn slice failed there on a pending line
-lost from the list, which the next commit restores); *make sim* is the specification's ramp (adc_ramp_full) run outside
-CI on the same circuit, with its input held two steps below the window's
-edge during calibration (the deck now holds it at the edge, and has not run
-since); *slice timing* is a run of the slice_gain deck at
-ss_cold outside CI that reads the phases against the CLK pin's edge.
+7b56913; *make sim* is the specification's ramp (adc_ramp_full) run outside
+CI on the circuit of commit 64185bd, before the crossing of SHORT, with its
+input held two steps below the window's edge during calibration (the deck
+now holds it at the edge, and has not run since); *slice timing* is a run of
+the slice_gain deck at ss_cold outside CI, on the same earlier circuit, that
+reads the phases against the CLK pin's edge.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Parametric gain (V/V) | at least 1.8 | 2.14 | no figure | 1.99 | slice_gain, CI run |
-| Largest trim step (mV) | at most 2.5 | 3.05 | no figure | 3.52 | slice_gain, CI run |
-| Fine threshold error, three samples (LSB) | at most 0.4 | 0.71, 0.46, 0.67 | 1.51, no figure, 1.51 | 0.95, 0.67, 0.74 | bank, CI run |
-| Coarse threshold error, three samples (LSB) | at most 0.3 | 0.46, 0.29, 0.76 | 0.08, no figure, 0.18 | 0.88, 0.76, 1.14 | bank, CI run |
-| Offset sigma before trim (mV) | at most 4 (stretch) | 9.25, 11.21, 9.47 | 15.37, no figure, 16.29 | 14.22, 15.29, 9.67 | bank, CI run |
+| Parametric gain (V/V) | at least 1.8 | 2.12 | no figure | 1.97 | slice_gain, CI run |
+| Largest trim step (mV) | at most 2.5 | 3.05 | no figure | 3.75 | slice_gain, CI run |
+| Fine threshold error, three samples (LSB) | at most 0.4 | 0.53, 0.64, 0.67 | 1.51, no figure, 1.51 | 0.60, 0.74, no figure | bank, CI run |
+| Coarse threshold error, three samples (LSB) | at most 0.3 | 0.36, 0.36, 0.76 | 0.08, no figure, 0.18 | 0.86, 0.76, no figure | bank, CI run |
+| Offset sigma before trim (mV) | at most 4 (stretch) | 7.12, 7.95, 8.42 | 9.84, no figure, 6.98 | 10.80, 11.52, no figure | bank, CI run |
+| Fine ramp after a calibration with -320 and +320 mV held, two samples: missing codes, bubbles, worst code error | 0, 0 | | 0, 0, 1 in all four runs | | adc_ramp_held, CI run |
 | Fine ramp: missing codes, bubbles, worst code error | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | make sim |
 | Coarse ramp: missing codes, bubbles, worst code error | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | no value | make sim |
 | Ramp threshold error, fine and coarse (LSB) | | 0.28, 0.53 | 0.40, 0.30 | 0.51, no value | make sim |
 | Calibration cycles, fine and coarse | at most 100 | 48, 48 | 48, 48 | 48, 48 | adc_ramp, CI run |
-| Power, fine window (mW) | at most 4.6 | 4.11 | | | adc_ramp, CI run |
+| Power, fine window (mW) | at most 4.6 | 3.95 | | | adc_ramp, CI run |
 | Near-Nyquist sine, worst code error, two samples (LSB) | at most 1 | 1, 1 | | | adc_sine, CI run |
 | V_B loop phase margin (deg) | at least 45 | 73.7 | 70.9 | 74.4 | bias_loop, CI run |
 | V_B start-up error (mV) | at most 5 | 0.00022 | 0.00008 | 0.00264 | bias_startup, CI run |
 | Freeze after the CLK pin's edge (ns) | at most 1.4 | | 1.47 | | slice timing |
 | Array track (ns) | at least 1.8 | | 1.83 | | slice timing |
 | LAT to G reset (ns), against 1.5 decisions of 0.1 mV | | | 1.54, 1.74 | | slice timing, latch_decide |
-| CPU per whole-core cycle (s) and Newton iterations | 15 at tt, 18 at ss_cold | 13.2 s, 944 | 12.5 s, 912 | 12.7 s, 890 | adc_ramp, CI run |
+| CPU per whole-core cycle (s) and Newton iterations | 15 at tt, 18 at ss_cold | 13.2 s, 925 | 12.8 s, 906 | 12.6 s, 881 | adc_ramp, CI run |
 | Controller: unknown outputs after reset; route violations; setup and hold slack (ns) | 0; 0; at least 0 | 0; 0; 0.018, 0.127 | | | cal_reset, cal_flow, CI run |
 
 slice_gain gives no figure at ss_cold, and the bank none in one of its three
 samples there: G's loop ends about 0.2 ns before the next edge, near their
 read limit of 3.9 ns, and both stop with a late-conversion fault rather than
-read a stale decision. The latch's
-decision time of 1.16 ns for 0.1 mV at ss_cold sets that loop (design note on
-the split comparison node). The trim step is over its limit because the
-latch inputs sit higher after the boost than the trim weights were sized for.
-The specification's ramp does not run in CI yet: one run took about 55
-minutes beside other runs (about 40 minutes at the CI run's 13 s a cycle),
-and the coarse run at ff_hot found no operating point with its
-input held past full scale, so the deck now starts at the window's edge. The
-CI run of 49f1927 took 2,900 s (48 minutes) against the specification's aim
-of 30 minutes and gave the same figures as that of 64185bd, except the CPU
-seconds a cycle (13.7, 13.0 and 13.2 s, with the same iterations); every
-open item is listed with its reason in `signoff/pending`, which CI prints.
+read a stale decision. The latch's decision time of 1.16 ns for 0.1 mV at
+ss_cold sets that loop (design note on the split comparison node). At ff_hot
+the bank's third sample stops because one offset under ZERO lies outside its
+search span. The trim step is over its limit because the latch inputs sit
+higher after the boost than the trim weights were sized for. The
+specification's ramp does not run in CI yet: one run took about 55 minutes
+beside other runs, and it has not run on the circuit with the crossing of
+SHORT. The CI run of 7b56913 took 4,590 s (77 minutes) against the
+specification's aim of 30 minutes: its four ramps after a held-input
+calibration start last and took 38 to 42 minutes each. Every open item is listed with its reason in
+`signoff/pending`, which CI prints.
 
 ## Use
 

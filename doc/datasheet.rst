@@ -30,13 +30,17 @@ The pins of eucwin_core are listed below.
 ======== ========= ==========================================================
 Pin      Direction Description
 ======== ========= ==========================================================
-VDD, VSS supply    1.08 to 1.32 V
+VDD, VSS supply    1.08 to 1.32 V; the controller's reset is released at
+                   least 5 us after VDD and VREF are up (section 3.3)
 INP, INN input     differential input, common mode 0.6 V, source impedance
                    up to 100 ohm per side
 VREF     input     0.320 V, decoupled on the chip (1 nF behind 10 ohm in the
                    benches)
 CLK      input     250 MHz conversion clock; a conversion starts on its rising
-                   edge
+                   edge; runs for at least 2 us before the controller's
+                   reset is released (section 3.3); may be stopped only
+                   while low, because a clock stopped high loses RANGE,
+                   ZERO and SHORT at ff_hot
 RANGE    input     0 fine window, 1 coarse window; retimed on the falling CLK
                    edge
 ZERO     input     calibration: every rail tied to VZ = 28/64 VREF
@@ -135,6 +139,20 @@ ss_cold with +320 mV held (short_levels, outside CI).
 During calibration all rails go to VZ, which eucwin_bias makes from a divider
 of VREF switched in only while ZERO is high. The arrays push about 0.15 mA
 into VZ then, and VREF supplies 1.3 mA to the divider (bias_op).
+
+V_B must have settled before the search starts, so rst_n is released at
+least 5 us after VDD and VREF have reached their final values and at least
+2 us after CLK has started. eucwin_bias brings V_B within 5 mV of its
+operating point 0.48 to 0.61 us after a 1 us supply ramp ends and within
+0.003 mV of it by 5 us (bias_startup). When the charge that the slices and
+the freeze driver draw from V_B in every cycle starts, as it does with the
+clock, V_B dips by 23 to 34 mV and comes back within 1 mV of its running
+value after 1.51 to 1.78 us (bias_loop, onset_settle_ns). Both are from the
+CI run of 7b56913 at the three corners. A release before these times lets
+the calibration run while V_B still moves, and the trims it leaves do not
+fit the settled converter. The whole-core benches of this project release
+the reset 11 ns after the clock starts from the operating point, inside that
+dip (pending item vb_onset).
 
 The controller takes rst_n without a synchroniser, so whatever drives it
 must release it between 0.4 and 1.0 ns after a rising CLK edge, the window

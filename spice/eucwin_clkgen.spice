@@ -229,11 +229,11 @@ Xou2n    OUT   OU1   VSS  VSS sg13_lv_nmos w=1u    l=0.13u
 * ------------------------------------------------------------------ mode retiming
 * Clocked-inverter master-slave stages take their input on the falling CLK
 * edge. The master follows its input while CLK is high, and a weak
-* feedback inverter holds it while CLK is low, so a stopped clock keeps the
-* modes. The keeper is fed from the master's own inverter: fed from the
+* feedback inverter holds it while CLK is low, so a clock stopped low keeps
+* the modes. The keeper is fed from the master's own inverter: fed from the
 * slave, it flipped the master at the falling edge before the slave had
 * taken the new value (clkgen_phases, ss_cold). The slave nodes are dynamic
-* for at most half a period.
+* while CLK is high, so a clock stopped high loses the modes at ff_hot.
 
 Xrgmp1   RGMP  RANGE_IN VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u
 Xrgmp2   RGM   CKB      RGMP VDD sg13_lv_pmos w=0.5u  l=0.13u

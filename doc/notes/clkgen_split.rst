@@ -43,8 +43,9 @@ Every completion event holds under ZERO and SHORT and in both windows: the
 detectors read switch gates, not rails, and the replicas sit on V_B. An edge
 that finds G's loop still running ends BST and LAT through RD and clears the
 margin, so G enters the join unreset and that one sample is lost. Each mode
-master has a weak keeper fed from its own inverter, so a stopped clock keeps
-RANGE, ZERO and SHORT.
+master has a weak keeper fed from its own inverter, so a clock stopped low
+keeps RANGE, ZERO and SHORT. The slave nodes are dynamic while CLK is high,
+so a clock stopped high loses them at ff_hot; no bench holds the clock high.
 
 2. Timing
 ---------

@@ -253,7 +253,13 @@ against the 1.5 of the timing budget. At ff_hot the bank's third sample
 stops because the offset of comparator 4 under ZERO lies outside its search
 span of +/-50 mV. The trim step is over its limit at tt and ff_hot, where the
 trim is also not monotonic, because the latch inputs sit at 1.35 V after the
-boost at tt, against 1.13 V for which the trim weights were sized. The ramps
+boost at tt, against 1.13 V for which the trim weights were sized. Read by
+bisection on the whole core at tt, comparator 8's trim moves its threshold
+by +43.1 / -45.9 mV at +15 / -16, against slice_gain's +43.8 / -44.1 mV. On
+fine ramps a trimmed comparator's decision depends on the ones before it
+over a band of about 4 mV, and the ramps read the same trims as +43.8 to
++52.5 / -46.3 to -52.5 mV, a mean step of up to 3.4 mV (design note on
+slice_gain's trim against the whole core; whole-core runs outside CI). The ramps
 of make sim run without mismatch, so their threshold errors are the
 systematic part of the bank's. CI runs the calibration and a screen of
 1 LSB a sample instead of the specification's ramp (section 6).

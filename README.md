@@ -71,7 +71,10 @@ read a stale decision. The latch's decision time of 1.16 ns for 0.1 mV at
 ss_cold sets that loop (design note on the split comparison node). At ff_hot
 the bank's third sample stops because one offset under ZERO lies outside its
 search span. The trim step is over its limit because the latch inputs sit
-higher after the boost than the trim weights were sized for. The
+higher after the boost than the trim weights were sized for. On fine ramps
+of the whole core a trimmed comparator's decision depends on the ones
+before it over about 4 mV, and the ramps read a mean step of up to 3.4 mV
+at tt (design note on slice_gain's trim against the whole core). The
 specification's ramp does not run in CI yet: one run took about 55 minutes
 beside other runs, and it has not run on the circuit with the crossing of
 SHORT. The CI run of 7b56913 took 4,590 s (77 minutes) against the

@@ -505,8 +505,8 @@ comparison node.
      - this table
    * - DR57
      - high
-     - At ss_cold a calibration with -320 mV held left every threshold about
-       1 LSB low: the halves reached their pins by different paths.
+     - At ss_cold a calibration with -320 mV held left the thresholds 0.3 to
+       1.2 LSB low: the halves reached their pins by different paths.
      - Same path for each pin on both sides.
      - held_input rows; short_levels.
      - fixed
